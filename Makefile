@@ -1,0 +1,60 @@
+SHELL := /bin/bash
+export PDK ?= ihp-sg13g2
+
+LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/porcim_*.sch))
+NETLISTS := $(LEAVES:%=build/%.spice)
+GENERATED := xschem/*.sch netlist/porcim_column.spice benches/column_drive.spice benches/*.vec
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+TRANSFER := build/signoff/porcim.sim.levels/spec/levels/tt
+
+.PHONY: all build netlist generated test check signoff transfer ramp-sweep history clean
+
+all: transfer
+
+build: generated netlist build/porcim_function.so
+
+netlist: $(NETLISTS)
+
+build/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@test -s $@ && grep -qi '^\.subckt $*' $@ || { echo "netlist of $* is missing or has no subckt line"; rm -f $@; exit 1; }
+
+# typed-out files are remade and must equal what is committed
+generated:
+	for script in xschem/leaves.py xschem/compute.py xschem/porcim_dac.py xschem/porcim_cmp.py; do python3 $$script; done
+	python3 netlist/porcim_column.py
+	python3 benches/vectors.py
+	git diff --exit-code -- $(GENERATED)
+
+# the function bench's sequencer, for ngspice's d_cosim through Verilator
+build/porcim_function.so: rtl/porcim_seq.sv benches/porcim_function.sv
+	rm -rf build/verilator && mkdir -p build/verilator
+	cp benches/porcim_function.sv build/verilator/porcim_function.v
+	cp rtl/porcim_seq.sv build/verilator/porcim_seq.v
+	cd build/verilator && ngspice vlnggen -- -sv porcim_function.v porcim_seq.v > vlnggen.log 2>&1
+	cp build/verilator/porcim_function.so $@
+
+# the 17-level transfer at typical
+transfer: build
+	signoff sim signoff/porcim.toml levels --corner tt --samples 0
+	python3 scripts/plot_levels.py benches/levels.vec $(TRANSFER)/levels.txt build/transfer_tt.png
+
+# the gate driver's bias resistor swept at ss and ff, pedestal against ramp rate
+ramp-sweep: build
+	python3 scripts/ramp_sweep.py
+
+# every count after both ends of the range, at every corner (CI runs ff alone)
+history: build
+	for corner in tt ss ff sf fs; do signoff sim signoff/porcim.toml history --corner $$corner --samples 0; done
+
+test: build
+	python3 -m pytest -q tests
+
+signoff: build
+	signoff run signoff/porcim.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Types out the column's input vectors (benches/*.vec) and the bench drive around the column
+(benches/column_drive.spice), which every whole-column bench includes.
+
+Each line is one cycle of the 50 MHz clock: the inputs change 0.5 ns after the CLK rise,
+as the sequencer's registers would drive them. Columns: A0..A15 WLS0..WLS15 WEN DIN TH0..TH5.
+"""
+
+from pathlib import Path
+
+PERIOD = 20e-9
+SETTLE = 0.5e-9
+FOLDER = Path(__file__).parent
+
+
+def cycle(count=0, write_rows=(), din=1, code=32):
+    return {"A": [int(row < count) for row in range(16)], "WLS": [int(row in write_rows) for row in range(16)],
+            "WEN": int(bool(write_rows)), "DIN": din, "TH": [(code >> bit) & 1 for bit in range(6)]}
+
+
+def write_ones():
+    return cycle(0, range(16), 1)
+
+
+def power_up():
+    """The run latch has no reset, so the first cycle after power-up can be cut short."""
+    return [cycle(0), write_ones()]
+
+
+def levels():
+    """An idle cycle, all rows written with ones, then the counts from both ends inwards (0 16 1 15 ... 8).
+
+    Half of the counts follow a count far from them, so a unit that settles short of its
+    target in the compute phase shows as a level error.
+    """
+    order = [count for pair in zip(range(8), range(16, 8, -1)) for count in pair] + [8]
+    return power_up() + [cycle(count) for count in order]
+
+
+def history():
+    """An idle cycle, all rows written with ones, then each count once after count 0 and once after count 16."""
+    cycles = power_up()
+    for count in range(17):
+        cycles += [cycle(0), cycle(count), cycle(16), cycle(count)]
+    return cycles
+
+
+def energy():
+    """An idle cycle, all rows written with ones, then the counts 0 to 16."""
+    return power_up() + [cycle(count) for count in range(17)]
+
+
+PINS = [f"A{row}" for row in range(16)] + [f"WLS{row}" for row in range(16)] + ["WEN", "DIN"] + [f"TH{bit}" for bit in range(6)]
+
+
+def drive():
+    """Bridges with real edges, a 1 kOhm rppd from each source, the reference, the clock and DOUT's load."""
+    digital = " ".join(f"{pin.lower()}_d" for pin in PINS)
+    bridged = " ".join(f"{pin.lower()}_s" for pin in PINS)
+    lines = [
+        "* bench drive around the column, typed out by benches/vectors.py",
+        ".include ../netlist/porcim_column.spice",
+        "",
+        "* supply and reference",
+        "vdd vdd 0 {vdd}",
+        "vref vref_src 0 {vref}",
+        "xsource vref_src VREF 0 rppd w=1u l=3.6u",
+        "",
+        "* clock, 50 MHz",
+        "vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)",
+        "xrclk clk_src CLK 0 rppd w=1u l=3.6u",
+        "",
+        "* register outputs with real edges",
+        ".model register_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=200p t_fall=200p)",
+        f"abridge [{digital}] [{bridged}] register_edge",
+    ]
+    lines += [f"xr{pin.lower()} {pin.lower()}_s {pin} 0 rppd w=1u l=3.6u" for pin in PINS]
+    lines += [
+        "",
+        "* column",
+        f"xcol vdd 0 VREF CLK {' '.join(PINS)} DOUT porcim_column",
+        "",
+        "* DOUT into a register input",
+        "xload_n dout_b DOUT 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+        "xload_p dout_b DOUT vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
+        "xload_c dout_b 0 cparasitic c=2f",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def text(cycles, title):
+    lines = [f"* {title}, typed out by benches/vectors.py"]
+    for index, inputs in enumerate(cycles):
+        bits = [*inputs["A"], *inputs["WLS"], inputs["WEN"], inputs["DIN"], *inputs["TH"]]
+        lines.append(f"{index * PERIOD + SETTLE:.4e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    (FOLDER / "levels.vec").write_text(text(levels(), "levels"))
+    (FOLDER / "history.vec").write_text(text(history(), "levels after count 0 and after count 16"))
+    (FOLDER / "energy.vec").write_text(text(energy(), "energy"))
+    (FOLDER / "column_drive.spice").write_text(drive())

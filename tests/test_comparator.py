@@ -1,0 +1,54 @@
+import pytest
+
+from bench_output import CASES, figures, run_script
+
+
+def run(case):
+    return run_script("comparator.py", CASES / case)
+
+
+# searches at +30, -30, 0 mV, then moves of 16 mV halving; trips at 0.6 and -1.4 mV give brackets
+# [0.5, 1] and [-1.5, -1] mV; delays after the clock's 50 % point as drawn
+@pytest.mark.parametrize("case, low, high, slow", [
+    ("comparator_high_worst", 0.75, -1.25, "high"),
+    ("comparator_low_worst", -1.25, 0.75, "low"),
+])
+def test_known_offsets_and_delays(case, low, high, slow):
+    result = run(case)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["offset_low_mv"] == pytest.approx(low, abs=0.01)
+    assert values["offset_high_mv"] == pytest.approx(high, abs=0.01)
+    assert values["offset_mv"] == pytest.approx(-1.25, abs=0.01)
+    assert values["resolution_low_mv"] == pytest.approx(0.25, abs=0.01)
+    assert values["correct_2mv"] == 1
+    assert values[f"delay_fall_{slow}_ns"] == pytest.approx(1.2, abs=0.01)
+    assert values[f"delay_rise_{slow}_ns"] == pytest.approx(0.9, abs=0.01)
+    assert values[f"input_fall_{slow}_mv"] == pytest.approx(-30, abs=0.01)
+    assert values["delay_ns"] == pytest.approx(1.2, abs=0.01)
+    assert values["hold_low"] == 1
+    assert values["hold_high"] == 1
+
+
+def test_trip_beyond_2mv_fails_the_check():
+    result = run("comparator_offset_3mv")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["offset_low_mv"] == pytest.approx(2.75, abs=0.01)
+    assert values["offset_mv"] == pytest.approx(2.75, abs=0.01)
+    assert values["correct_2mv"] == 0
+
+
+def test_dout_rising_in_reset_fails_hold():
+    result = run("comparator_hold_lost")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["hold_low"] == 0
+    assert values["hold_high"] == 1
+
+
+@pytest.mark.parametrize("case", ["comparator_disordered", "dac_missing", "comparator_garbled", "no_such_case"])
+def test_bad_input_fails(case):
+    result = run(case)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout

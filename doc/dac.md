@@ -1,0 +1,84 @@
+# Threshold DAC
+
+## Design
+
+The threshold DAC is a string of 64 equal rppd units from vref_i to VSS, so tap k sits at k/64 of vref_i and tap 0 is VSS itself. Because the string hangs on vref_i, the drop across the bench's 1 kOhm source moves the taps and the line levels together. A two-level mux of NMOS switches with 0.5 um channels passes the selected tap to VTH. The first level connects tap 8g + i to group bus g when sel i is high, so every bus carries one tap at all times and none floats. The second level connects bus g to the replica's units node, and so to VTH, when grp g is high. Two 3-to-8 decoders (NAND3 and inverter) turn TH2..TH0 into sel7..sel0 and TH5..TH3 into grp7..grp0.
+
+VTH carries a replica of the column line, so that the comparator's kick-back charge sees the same impedance on both inputs and stays common mode. On the line only the wiring and junctions are fast, and the sixteen unit capacitors sit behind their share switches. VTH therefore carries the same fast parts (a 32 fF cap_cmim for the line wiring, two off share switches for the end dummies and an off copy of the line reset switch), and reaches a units node through sixteen copies of the share switch. The units node carries fourteen cap_cmim units, which with the junctions of the eight second-level switches match the line's sixteen units and their switch junctions. The mux drives the units node, not VTH, so that the string's resistance bleeds only the slow part of the kick. The share switch gates hang on a copy of the sequencer's SH output (a p 2 um pull-up with its gate at VSS) and a 22 fF cap_cmim for the SH wiring, because the line's share switches are driven through about 1.2 kOhm, which moved the comparator's trip point at ff by about 2 mV against a stiff gate.
+
+| port | direction | function |
+|---|---|---|
+| TH0..TH5 | in | threshold code at VDD levels, TH0 the LSB, from the sequencer's registers |
+| vref | in | the on-chip reference vref_i |
+| VTH | out | selected tap, to the comparator's INN |
+| VDD | supply | decoder supply and replica share gates |
+| VSS | supply | ground, string bottom and device bodies |
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| R0..R63 | rppd w 4 um, l 1 um (82 ohm) | 5.27 kOhm in all sets 0.67 pJ a cycle and the settling time constant |
+| MA0..MA63 | w 4 um, l 0.5 um | passes 0.45 V at ss and sf, narrow to keep junction capacitance off the taps |
+| MB0..MB7 | w 8 um, l 0.5 um | passes 0.45 V, wider because only eight junctions load the units node |
+| C0..C13 | cap_cmim 4 um by 4 um | with the MB junctions, replica of the 16 line units |
+| MS0..MS15 | w 0.3 um, l 0.5 um, gate on the share node | the line's share switches, on |
+| MD0, MD1 | w 0.3 um, l 0.5 um, gate at VSS | the end dummies' share switches, off |
+| MRS | w 2 um, l 0.13 um, gate at VSS | the line reset switch, off |
+| CW | cap_cmim 4.5 um by 4.5 um (32 fF) | the line's wiring |
+| MPS | p w 2 um, l 0.13 um, gate at VSS | the sequencer's SH pull-up, on |
+| CS | cap_cmim 3.8 um by 3.8 um (22 fF) | the SH wiring |
+| decoder NAND3 | p 0.6 um, n 0.9 um, l 0.13 um | n wider for the stack of three |
+| sel drivers | p 3 um, n 1.5 um | eight switch gates, about 0.2 pF |
+| grp drivers | p 2 um, n 1 um | one switch gate |
+| code inverters | p 0.6 um, n 0.3 um | light load |
+
+## Hand calculations
+
+A unit is 70e-6/w + 260 l/(w + 6 nm) = 82.4 ohm, so the string is 5.27 kOhm. With the bench's 0.995 kOhm source, the string current is 0.5 V / 6.27 kOhm = 79.8 uA and vref_i is 0.420 V. The string energy is vref_i times the current times 20 ns, 0.67 pJ at tt, inside the 0.5 to 0.9 pJ share of the energy budget. A tap step is vref_i/64 = 6.57 mV, so 0.1 of a level step (2.5 mV) is about 0.4 tap steps.
+
+The worst Thevenin resistance is near mid-scale: (2.64 k + 1 k) in parallel with 2.64 k gives 1.53 kOhm, and the two switches add about 0.7 kOhm at 0.21 V at tt. The measured low-frequency impedance at VTH is 2.29 kOhm at code 32 at tt. The settling tail is slower than this resistance times the 0.52 pF on VTH (1.2 ns) because the seven other group buses, about 60 fF each, hang on taps of the same string. The AC pole of the VTH impedance gives the time constants below, and the settling time is the time constant times ln(step / 2.5 mV). They were measured with the sixteen units directly on VTH, before the line replica.
+
+The sixteen replica share switches in parallel are about 370 Ohm at 0.05 V and 625 Ohm at 0.39 V (tt), as on the line, so VTH follows the units node within about 30 ps. In an AC test at 10 GHz, VTH shows about 45 fF against about 55 fF on CL (tt and ss), and its resistive part matches the line's to 5 %. The trim was set by the comparator testbench, whose trip point moves by 0.1 to 0.25 mV per fF on VTH, and the 32 fF that it settled on equals the line's estimated wiring.
+
+| code | corner | time constant | step | estimated settling |
+|---|---|---|---|---|
+| 32 | tt | 1.56 ns | 210 mV | 6.9 ns |
+| 32 | ss | 1.81 ns | 210 mV | 8.0 ns |
+| 63 | tt | 1.19 ns | 414 mV | 6.1 ns |
+| 63 | ss | 1.62 ns | 414 mV | 8.3 ns |
+
+The mux switches were checked in DC at V_G = 1.08 V, 0 C. At V_S = 0.45 V their pass ceiling (30 nA per square) leaves 0.287 V of overdrive at ss and 0.309 V at sf. The on-resistance at V_S = 0.45 V is 1.47 kOhm (MA) and 0.66 kOhm (MB) at ss, and 1.29 kOhm and 0.59 kOhm at sf.
+
+## Verification
+
+The dac testbench sweeps the 64 codes in DC and then steps the code in a transient. The TH inputs are driven through 1.2 kOhm rppd resistors with 100 ps edges, vref comes from the bench's 0.5 V through 1 kOhm, and VTH is loaded by a porcim_cmp held in reset. The DC sweep counts in Gray code and moves the one changing bit in quarter steps, because a full-swing input step costs the MOS models over 100 Newton iterations at a point. The transient steps the code from 0 to 63, 63 to 0 and 0 to 32, and VTH must stay within 2.5 mV of the DC tap of its code after each step. scripts/dac.py decodes the codes from the TH pins, checks that the taps rise strictly and prints the figures. A run took about 18 s on one core before the line replica, and was not timed since.
+
+| figure | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ff, 1.32 V, 85 C | ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| monotonic | 1 | 1 | 1 | 1 |
+| tap 63 | 414.0 mV | 413.4 mV | 414.3 mV | 412.5 mV |
+| tap step, mean | 6.571 mV | 6.562 mV | 6.569 mV | 6.548 mV |
+| tap step, min to max | 6.566 to 6.573 mV | 6.562 to 6.562 mV | 6.371 to 6.632 mV | 6.526 to 6.554 mV |
+| vref_i | 420.6 mV | 420.0 mV | 420.7 mV | 419.1 mV |
+| string current | 79.8 uA | 73.8 uA | 87.3 uA | 73.9 uA |
+| string energy | 0.672 pJ | 0.620 pJ | 0.735 pJ | 0.619 pJ |
+| settling, 0 to 63 | 6.21 ns | 8.22 ns | 5.45 ns | 9.52 ns |
+| settling, 63 to 0 | 2.09 ns | 2.56 ns | 2.07 ns | 3.50 ns |
+| settling, 0 to 32 | 6.95 ns | 8.15 ns | 6.22 ns | 8.91 ns |
+
+Every figure comes from the schematic, with the mismatch samples off (signoff sim, dac bench, reltol 1e-4). Settling is timed from the 50 % point of the first TH edge. The replica made the settling about 0.3 ns slower than with the sixteen units directly on VTH (5.94, 7.88 and 5.16 ns from 0 to 63 at tt, ss and ff), and at ss and 85 C it leaves about 0.5 ns before a CMPCLK at 10 ns. At ff and 85 C the off switches leak enough to lift tap 0 to 0.44 mV and to spread the tap steps by 4 %, which leaves the taps monotonic.
+
+## Design failures
+
+With the sixteen units directly on VTH, the comparator's kick-back moved VTH by about 20 mV and the line by 86 mV at the CMPCLK rise, and the first comparator decided high with the line up to 47 mV below VTH, the present one with the line 20 to 23 mV below (comparator testbench, tt). VTH then had 0.52 pF of fast capacitance where the line has about 55 fF behind which its units sit. The line replica fixed it (see the comparator note).
+
+A first cut used 12 um switches at both levels and a 6.4 kOhm string. It settled after the 0 to 32 step only in 11.1 ns at tt, because the wide first-level switches and the unselected buses put about 1 pF on the string, which gave the VTH impedance a pole at 56 MHz. Narrower first-level switches (4 um), 8 um second-level switches and a 5.27 kOhm string brought the step to 6.7 ns at tt and 7.9 ns at ss.
+
+The first DC testbench solved one operating point for each code. Every point needed gmin stepping and the run took 2.5 minutes. The Gray-code sweep with quarter steps brought it to about 18 s.
+
+The mismatch run of the dac testbench (30 samples at ss, 1.08 V, at 0 C and at 85 C) was made before the line replica and gave monotonic taps in all 60 samples. Tap 63 lay between 411.8 and 414.4 mV and the smallest tap step was 6.38 mV. The settling after the 0 to 63 step grew to 9.04 to 9.26 ns at 85 C, close to the 10 ns allowed before CMPCLK, because the switches and the string are both more resistive when hot.
+
+## Not run
+
+The settling was not run at sf or fs, nor with the comparator clocked, so kick-back during the comparison is not part of the settling figures. The mismatch run was not repeated with the line replica. The replica is matched to the estimated CL and SH wiring of the schematic, not to an extraction. The decoder's switching energy was not measured.

@@ -1,0 +1,89 @@
+# Compute-switch gate driver
+
+## Design
+
+The gate driver sets the rate at which CS falls, so that most of the compute switches' channel charge returns to the driven node D before each switch opens. The remaining step on T then depends little on whether the unit holds vref_i or ground.
+
+When CSF rises, a mirrored current discharges CS at a controlled rate. The current is set by an rppd resistor from VDD into a diode-connected NMOS. The resistor only conducts while CS is high (MBE), and MDS opens at the CSF rise, so the mirror gate is sampled on its own gate capacitance and the bias draws no current during the share. A replica of the ramp (a 1/20 mirror into a small cap_cmim) times the hold: when it has run down, a NOR of the replica and the inverted CSF turns on MH, which holds CS firmly low for the share. When CSF falls, the hold is released at once and a wide PMOS pulls CS to VDD.
+
+| port | direction | function |
+|---|---|---|
+| CSF | in | 1 commands the controlled fall of CS, 0 the fast rise |
+| CS | out | gates of the 18 compute switches and the CS line |
+| VDD | supply | core supply |
+| VSS | supply | ground |
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| MI1P, MI1N | 0.6/0.13 um, 0.3/0.13 um | input inverter, restores the phase generator's edge |
+| MI2P, MI2N | 1/0.13 um, 0.5/0.13 um | drives the pull-up, the ramp switch and the timer |
+| MUP | 3/0.13 um | CS rises in about 0.3 ns |
+| MBE | 2/0.13 um | enables the bias while CS is high, drop well below that of RB |
+| RB | rppd 0.5 um by 200 um, about 103 kOhm | sets the bias current, about 6 uA at tt by hand |
+| MB | 1/2 um | long diode, low saturation voltage and good matching |
+| MDS | 0.6/0.13 um | samples the mirror gate, opens at the CSF rise |
+| MR | 6/2 um | six times the bias current into CS |
+| MSW | 0.65/0.13 um | ramp switch between CS and the mirror |
+| MTP, MTS, MTD, CTD | 0.3/0.13, 0.3/0.13, 0.3/2 um, cap_cmim 1.14 by 1.14 um | hold timer, a 1/20 replica of the ramp, about 1.3 ns after CS reaches 50 mV at tt |
+| MHP1, MHP2, MHN1, MHN2 | 0.3/0.13, 0.3/0.5, 0.3/0.13, 0.3/0.13 um | NOR of the inverted CSF and the timer |
+| MH | 0.5/0.13 um | holds CS low after the ramp |
+
+## Ramp rate
+
+Eq. 8 of Sheu and Hu ("Switch-Induced Error Voltage on a Switched Capacitor", Section II) gives the step on the held node for a gate falling at rate U. With K = (C_ol + C/2) / C_L and S = sqrt(2 U C_L / beta), the step is -K (sqrt(pi)/2) S erf(V_ov / S) - (C_ol / C_L)(V_S + V_T - V_L). The difference between a unit opening at vref and one opening at ground is then the channel residual K (sqrt(pi)/2) S [erf(V_ov,g / S) - erf(V_ov,v / S)], which is positive, less the overlap difference (C_ol / C_L)(0.5 + V_T,v - V_T,g), which is negative. The first ramp rate was taken where the two cancel.
+
+| corner | beta | C_L | V_ov at vref | V_ov at ground | overlap difference | S at cancellation | U at cancellation |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 0 C | 162 uA/V2 | 28 fF | 0.172 V | 0.733 V | 3.4 mV | 0.30 V | 0.26 V/ns |
+| ff, 1.32 V, 85 C | 144 uA/V2 | 23 fF | 0.616 V | 1.18 V | 4.4 mV | 0.68 V | 1.45 V/ns |
+
+The unit opening at vref at ss has the smallest erf argument (0.57 at cancellation) and limits the design. Because the overdrive at vref is 3.6 times larger at ff, the residual there vanishes unless the ramp is 5.6 times faster than at ss, so no single rate cancels at both corners. The bias current from VDD through RB rises by about 1.5 times from ss to ff, which helps in the right direction but does not close the gap.
+
+The testbench showed two effects beyond eq. 8. The units opening at vref return their charge through the row driver's pull-up and the 1 kOhm source of vref_i, which dips by several millivolts at ff while those units open. This adds to the vref units' step with the sign of the overlap term. The ramp also proved less steep than the mirrored current alone predicts, because MR and MSW approach the linear region at the largest currents.
+
+## Ramp sweep
+
+`make ramp-sweep` sweeps the ramp current by the length of RB with scripts/ramp_sweep.py, which runs the pedestal bench through signoff sim on the schematics. The ramp rate is taken between 0.7 and 0.3 V of CS in the ground run, and the turn-off time from the CSF edge to CS at 0.05 V. At ss the vref units step more negatively than the ground units and at ff less, and the sweep reports the magnitude. Last run: the present gdrv, with the sampled bias and the replica hold timer.
+
+| corner | RB l (um) | ramp (V/ns) | turn-off (ns) | vref step (mV) | ground step (mV) | pedestal (LSB) |
+|---|---|---|---|---|---|---|
+| ss | 90 | 0.988 | 1.54 | -10.71 | -19.18 | 0.271 |
+| ss | 130 | 0.905 | 1.64 | -10.71 | -18.58 | 0.252 |
+| ss | 180 | 0.843 | 1.74 | -10.72 | -18.07 | 0.235 |
+| ss | 260 | 0.755 | 1.90 | -10.72 | -17.25 | 0.209 |
+| ss | 380 | 0.625 | 2.20 | -10.73 | -15.84 | 0.164 |
+| ff | 90 | 1.652 | 0.95 | -32.50 | -29.62 | 0.092 |
+| ff | 130 | 1.476 | 1.05 | -32.34 | -28.03 | 0.138 |
+| ff | 180 | 1.307 | 1.17 | -32.10 | -26.29 | 0.186 |
+| ff | 260 | 1.103 | 1.37 | -31.62 | -23.84 | 0.249 |
+| ff | 380 | 0.884 | 1.66 | -30.84 | -20.91 | 0.318 |
+
+The ss and ff curves cross near RB = 200 um, which was kept.
+
+## Results
+
+Pedestal bench through signoff sim on the schematics, RB = 200 um, the project's bitcells and row drivers.
+
+| corner | pedestal (LSB) | vref step (mV) | ground step (mV) | ramp (V/ns) | turn-off (ns) |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.130 | -19.2 | -23.3 | 1.13 | 1.42 |
+| ss, 1.08 V, 0 C | 0.229 | -10.7 | -17.9 | 0.82 | 1.77 |
+| ff, 1.32 V, 85 C | 0.203 | -32.0 | -25.6 | 1.25 | 1.22 |
+| sf, 1.08 V, 0 C | 0.230 | -12.9 | -20.1 | 0.93 | 1.56 |
+| fs, 1.08 V, 85 C | 0.107 | -17.5 | -20.8 | 0.85 | 1.64 |
+
+Every corner meets the 0.25 LSB limit, and none meets the 0.1 LSB target. The turn-off takes under 2 ns at every corner.
+
+## Design failures
+
+The first ramps, near the eq. 8 rate for ss and run with scratch stand-ins for the bitcell and row driver, left a pedestal of about -0.25 LSB at tt and -0.47 LSB at ff, because the overlap term and the vref_i dip were not cancelled. Raising the current moved ss and ff to opposite sides of zero and placed both under the limit.
+
+The first timer (10 kOhm and 55 fF) enabled the hold 0.9 ns after the fall began, which cut the ramp short and turned the ground units' opening into an abrupt one. The timer was lengthened to about 4 ns, and later replaced by the replica of the ramp, which tracks the ramp over corners.
+
+The bias resistor first conducted all cycle, and with the earlier timer's 10 x 10 um cap_cmim the block spent about 0.49 pJ a cycle at tt. Sampling the mirror gate and the small replica timer brought it to 0.20 pJ (phase bench).
+
+## Not run
+
+The ground units step by 18 to 25 mV, which shifts every line level by about -13 mV. This offset was not checked against the two-code margin above tap 0. No mismatch, layout or extracted run was made, and the supply and temperature crossings beyond the five corners were not run. The bias current was not measured directly.
