@@ -68,7 +68,7 @@ pending row that holds it.
      - serious
      - Levels in one transient, the dac bench at DC, faults aimed at short benches. Not enough:
        a PSP transistor costs about 10 us a Newton iteration, the whole signoff came to about
-       460 core-minutes (levels 210, function 91, cycle 65), and it stays open under the key
+       420 core-minutes (levels 216, function 75, cycle 56), and it stays open under the key
        ci-time in the pending list.
      - .ci/run prints its wall time, and the README records the core-minutes of each bench.
    * - M1

@@ -25,43 +25,33 @@ seq (SystemVerilog): registers the inputs; test mode writes ones, steps the coun
 ## Results
 
 Figures are from the schematics with the kit's wire-load estimates. No block is drawn yet, so no
-figure is extracted, although several rows ask for it. The transfer at tt (levels bench, S2):
+figure is extracted, although several rows ask for it. The transfer at tt (levels bench, `signoff sim` at tt):
 
 ![transfer at tt](doc/transfer_tt.png)
 
 | row | limit | figure | corner | netlist | run | status |
 |---|---|---|---|---|---|---|
-| levels | at most 0.25 LSB | 0.024 LSB | ss (tt 0.008) | schematic | full run F1; tt from S2 | met |
-| levels_mismatch | at most 0.5 LSB | 0.114 LSB, worst of 60 | ss, 0 and 85 C | schematic | F1 (56 samples), S3 (4) | met |
-| levels_mismatch_stretch | at most 0.35 LSB | 0.114 LSB | ss, 0 and 85 C | schematic | as above | met (stretch) |
-| levels_monotonic | 1 | 1 in every sample | ss, 0 and 85 C | schematic | as above | met |
-| dac_monotonic | 1 | 1 in every sample | ss, 0 and 85 C | schematic | F1 | met |
-| comparator_offset | reported, sigma | 7.1 mV at 0 C, 7.1 mV at 85 C (59 of 60 samples) | ss | schematic | F1 | reported (stretch) |
-| pedestal | at most 0.25 LSB | 0.230 LSB | sf (tt 0.130) | schematic | S1 | met |
-| hold_margin | at least 120 mV | 379 mV, worst of 150 | every corner, 1.08 V, 85 C | schematic | F1 | met |
-| cycle | at most 20 ns | 19.69 ns at ss 0 C; a wrong decision at fs 85 C | every corner, 0 and 85 C | schematic | F1, S4 | pending |
-| cycle_stretch | at most 10 ns | 12.7 ns at best (ff 0 C) | every corner | schematic | F1, S4 | missed (stretch) |
-| energy | at most 2 pJ | 1.449 pJ | tt | schematic | S2 | met |
-| function_typ | 1 | 1 | tt | schematic | S2 | met |
-| function | 1 | 1 at every corner, codes 7..58 (ss) to 12..61 (ff) | every corner | schematic | S2, S4 | met |
+| levels | at most 0.25 LSB | 0.033 LSB | ss (tt 0.008) | schematic | C1 | met |
+| levels_mismatch | at most 0.5 LSB | 0.134 LSB, worst of 58; 2 samples gave no value | ss, 0 and 85 C | schematic | C1 | pending |
+| levels_mismatch_stretch | at most 0.35 LSB | 0.134 LSB, as above | ss, 0 and 85 C | schematic | C1 | 2 samples lost (stretch) |
+| levels_monotonic | 1 | 1 in 58 samples; 2 gave no value | ss, 0 and 85 C | schematic | C1 | pending |
+| dac_monotonic | 1 | 1 in every sample | ss, 0 and 85 C | schematic | C1 | met |
+| comparator_offset | reported, sigma | 6.7 mV at 0 C, 6.9 mV at 85 C | ss | schematic | C1 | reported (stretch) |
+| pedestal | at most 0.25 LSB | 0.230 LSB | sf (tt 0.130) | schematic | C1 | met |
+| hold_margin | at least 120 mV | 379 mV, worst of 150 | ff, 1.08 V, 85 C | schematic | C1 | met |
+| cycle | at most 20 ns | 19.69 ns at ss, 0 C; a wrong decision at fs, 85 C | every corner, 0 and 85 C | schematic | C1 | pending |
+| cycle_stretch | at most 10 ns | 12.74 ns at best (ff, 0 C) | every corner, 0 and 85 C | schematic | C1 | missed (stretch) |
+| energy | at most 2 pJ | 1.449 pJ | tt | schematic | C1 | met |
+| function_typ | 1 | 1, codes 9 to 59 | tt | schematic | C1 | met |
+| function | 1 | 1 at every corner, codes 7 to 58 (ss) up to 12 to 61 (ff) | every corner | schematic | C1 | met |
 | model | at most 0.15 LSB | none | | | | pending, not built |
 | logic_bench, logic_reset | 0 | none | | | | pending, not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | none | | | | pending, not built |
-| levels_history (project row) | at most 0.25 LSB | 0.019 LSB | ff | schematic | S4 | met |
+| levels_history (project row) | at most 0.25 LSB | 0.019 LSB | ff | schematic | C1 | met |
 
-Runs, all on 2026-12-25:
-
-- F1, a whole `signoff run`, on the netlists that still had the share timer's snap feedback and
-  with benches that had no power-up cycle. Its function and history runs were stopped. Of the ss, 85 C levels
-  samples, three lost their first cycle's decision, which the bench then counted wrong, and one
-  stopped with "timestep too small", as did one comparator sample.
-- S1 to S4, `signoff sim` runs of single benches on the present netlists: S1 pedestal and the
-  phase bench at every corner, S2 levels, energy and function at tt, S4 cycle, function and
-  history at the other corners.
-- S3, the four lost levels samples rerun with ngspice from F1's decks, three on F1's netlists and
-  one (sample 22) without the snap feedback.
-
-The CI run of this landing repeats every row on the present netlists.
+C1 is the CI run of this landing's first commit (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` on 8 cores, 2026-12-25). The phase bench and the transfer plot come from `signoff
+sim` runs on the same netlists.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. CI prints that list.
@@ -96,20 +86,20 @@ The PDK is found under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Bench cost
 
-Core-minutes of each bench in F1, from its run folders' file times (8 cores, `-j 5`). The function
-bench is from the S2 and S4 runs.
+Core-minutes of each bench in C1, from its run folders' file times.
 
 | bench | runs | core-minutes | a run |
 |---|---|---|---|
-| levels | 65 | 210 | 3.2 |
-| function | 5 | 91 | 18 |
-| cycle | 10 | 65 | 6.5 |
-| comparator | 60 | 44 | 0.74 |
+| levels | 65 | 216 | 3.3 |
+| function | 5 | 75 | 15 |
+| cycle | 10 | 56 | 5.6 |
+| comparator | 60 | 27 | 0.45 |
 | dac | 60 | 27 | 0.45 |
-| history | 1 | 13.5 | 13.5 |
-| energy | 1 | 3.1 | 3.1 |
-| pedestal | 5 | 3.0 | 0.6 |
-| hnm | 150 | 2.0 | 0.01 |
+| history | 1 | 10 | 10 |
+| energy | 1 | 3 | 2.7 |
+| pedestal | 5 | 2 | 0.35 |
+| hnm | 150 | 1 | 0.01 |
 
-The whole run is about 460 core-minutes, about 75 minutes on 8 cores but well over the
-120 minutes that CI allows on a 2-core machine. This stands open as ci-time in the pending list.
+The whole run is about 420 core-minutes. C1 took 56 minutes of wall time on 8 cores, but on a
+2-core machine the run would take about three and a half hours, well over the 120 minutes that CI
+allows. This stands open as ci-time in the pending list.

@@ -88,3 +88,22 @@ cycle late. At ff, 0 C the same cut-short first cycle gave no WLP at all, so the
 of the cycle bench was lost and count 16 read as count 1. The levels, history, energy and cycle
 benches now begin with an idle cycle before the write, take each sample at the CMPCLK rise inside
 its own cycle, and fail when a cycle has no rise.
+
+**Wrong decision at fs, 85 C (open).** In the cycle bench at fs, 85 C, count 1 against code 9
+decides high, although the line was 3.6 mV below the threshold when sampled at the 10 % point of
+the CMPCLK rise. A rerun of that deck with the comparator's nodes saved shows two causes. CMPCLK
+rises slowly (about 1.2 ns from 10 to 90 %), so the StrongARM starts about 0.5 ns after the
+sample, and the line has risen 2.5 mV more by then, leaving about 1 mV of input. At the start of
+the evaluation the kick-back then lifts CL by about 42 mV and VTH by about 36 mV, so the replica
+leaves a 6 mV differential error, which the 1 mV input cannot outweigh. The comparator bench,
+with the line's and string's impedances but its own sharp clock, gives -0.1 mV at this corner.
+A faster CMPCLK edge, a longer share time and a closer replica are the candidates. The cycle row
+stays pending.
+
+**Lost mismatch samples (open).** In the levels mismatch run of the CI run, two of the sixty
+samples gave no value. In the ss, 0 C sample 5 the operating point failed (gmin and source
+stepping), the transient started from it, and the bench's digital vector sources then stayed
+unknown, so every bridge drove VDD/2 and no row was ever written. In the ss, 85 C sample 9
+ngspice stopped with "timestep too small" at 214.6 ns, naming VREF. Both rows stay pending. A
+nodeset of the latches' power-up states (or a start without the operating point) and trap
+integration in the column benches are the next steps.
