@@ -25,7 +25,8 @@ seq (SystemVerilog): registers the inputs; test mode writes ones, steps the coun
 ## Results
 
 Figures are from the schematics with the kit's wire-load estimates. No block is drawn yet, so no
-figure is extracted, although several rows ask for it. The transfer at tt (levels bench, `signoff sim` at tt):
+figure is extracted, although several rows ask for it. The transfer at tt (levels bench,
+`signoff sim` at tt):
 
 ![transfer at tt](doc/transfer_tt.png)
 
@@ -36,7 +37,7 @@ figure is extracted, although several rows ask for it. The transfer at tt (level
 | levels_mismatch_stretch | at most 0.35 LSB | 0.134 LSB, as above | ss, 0 and 85 C | schematic | C1 | 2 samples lost (stretch) |
 | levels_monotonic | 1 | 1 in 58 samples; 2 gave no value | ss, 0 and 85 C | schematic | C1 | pending |
 | dac_monotonic | 1 | 1 in every sample | ss, 0 and 85 C | schematic | C1 | met |
-| comparator_offset | reported, sigma | 6.7 mV at 0 C, 6.9 mV at 85 C | ss | schematic | C1 | reported (stretch) |
+| comparator_offset | reported, sigma | 6.85 mV at 0 C, 7.00 mV at 85 C | ss | schematic | C1 | reported (stretch) |
 | pedestal | at most 0.25 LSB | 0.230 LSB | sf (tt 0.130) | schematic | C1 | met |
 | hold_margin | at least 120 mV | 379 mV, worst of 150 | ff, 1.08 V, 85 C | schematic | C1 | met |
 | cycle | at most 20 ns | 19.69 ns at ss, 0 C; a wrong decision at fs, 85 C | every corner, 0 and 85 C | schematic | C1 | pending |
