@@ -16,6 +16,7 @@ from bench_files import report
 
 COUNTS = 17
 ROWS = 16
+TAPS = 64
 WEN_COLUMN = 2 * ROWS
 
 
@@ -47,22 +48,34 @@ def read_counts(path):
     return counts
 
 
-def read_levels(vectors, samples):
-    """{count: [volts, ...]} from the vector file and the samples."""
+def read_samples(vectors, samples):
+    """{count: [(line volts, reference volts), ...]} from the vector file and the samples."""
     counts, found = read_counts(vectors), {}
-    for number, words in _rows(samples, 2):
+    for number, words in _rows(samples, 3):
         try:
-            cycle, volts = int(words[0]), float(words[1])
+            cycle, volts, reference = int(words[0]), float(words[1]), float(words[2])
         except ValueError:
-            raise LevelsError(f"{samples}:{number}: not 'cycle volts'") from None
-        if volts != volts:
-            raise LevelsError(f"{samples}:{number}: not a number")
+            raise LevelsError(f"{samples}:{number}: not 'cycle volts reference'") from None
+        if volts != volts or not reference > 0:
+            raise LevelsError(f"{samples}:{number}: not a level and a positive reference")
         if cycle in counts:
-            found.setdefault(counts[cycle], []).append(volts)
+            found.setdefault(counts[cycle], []).append((volts, reference))
     missing = [count for count in range(COUNTS) if count not in found]
     if missing:
         raise LevelsError(f"{samples}: no level for counts {missing}")
     return found
+
+
+def read_levels(vectors, samples):
+    """{count: [volts, ...]} from the vector file and the samples."""
+    return {count: [volts for volts, _ in pairs] for count, pairs in read_samples(vectors, samples).items()}
+
+
+def margins(samples):
+    """Codes between level 0 and tap 0, and between level 16 and tap 63, the worst sample of each."""
+    low = min(volts * TAPS / reference for volts, reference in samples[0])
+    high = min(TAPS - 1 - volts * TAPS / reference for volts, reference in samples[COUNTS - 1])
+    return {"margin_low_codes": low, "margin_high_codes": high, "margin_codes": min(low, high)}
 
 
 def fit(levels):
@@ -92,7 +105,9 @@ def main(argv):
         return 2
     samples = argv[2] if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "levels.txt"
     try:
-        result = figures(read_levels(argv[1], samples))
+        found = read_samples(argv[1], samples)
+        result = figures({count: [volts for volts, _ in pairs] for count, pairs in found.items()})
+        result.update(margins(found))
     except LevelsError as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1

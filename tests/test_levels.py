@@ -73,8 +73,40 @@ def test_falling_levels_fail():
         levels.figures(ramp(step=-0.025))
 
 
+def test_margin_in_codes():
+    # 12.5 mV over a 6.25 mV tap step is 2 codes, and 350 mV is code 56, 7 below tap 63
+    found = {0: [(0.0125, 0.4)], 16: [(0.35, 0.4)]}
+    result = levels.margins(found)
+    assert result["margin_low_codes"] == pytest.approx(2.0)
+    assert result["margin_high_codes"] == pytest.approx(7.0)
+    assert result["margin_codes"] == pytest.approx(2.0)
+
+
+def test_margin_picks_the_worse_end_in_both_orders():
+    low_worse = levels.margins({0: [(0.005, 0.4)], 16: [(0.38, 0.4)]})
+    high_worse = levels.margins({0: [(0.05, 0.4)], 16: [(0.39125, 0.4)]})
+    assert low_worse["margin_codes"] == pytest.approx(0.8)
+    assert high_worse["margin_codes"] == pytest.approx(0.4)
+
+
+def test_margin_takes_the_worst_sample_and_its_own_reference():
+    # the same level against a lower reference sits more codes up
+    found = {0: [(0.02, 0.4), (0.02, 0.2), (0.025, 0.4)], 16: [(0.3, 0.4), (0.3, 0.32)]}
+    result = levels.margins(found)
+    assert result["margin_low_codes"] == pytest.approx(3.2)
+    assert result["margin_high_codes"] == pytest.approx(3.0)
+
+
+def test_script_prints_the_margin():
+    done = subprocess.run([sys.executable, SCRIPT, VECTORS, CASES / "levels_bump.txt"], capture_output=True, text=True)
+    assert done.returncode == 0
+    # level 16 of the bump case lies on vref itself, one code above tap 63
+    assert "margin_low_codes = 0\n" in done.stdout
+    assert "margin_high_codes = -1\n" in done.stdout
+
+
 @pytest.mark.parametrize("name", ["levels_count16_missing.txt", "levels_garbled.txt", "levels_absent.txt",
-                                  "levels_no_decision.txt"])
+                                  "levels_no_decision.txt", "levels_bad_reference.txt"])
 def test_bad_samples_fail(name):
     done = subprocess.run([sys.executable, SCRIPT, VECTORS, CASES / name], capture_output=True, text=True)
     assert done.returncode != 0
