@@ -1,116 +1,57 @@
-* porcim pedestal testbench
+porcim pedestal: each unit's step as its compute switch opens, at vref_i and at ground, in the column
+.include column_drive.spice
 
-.include $ROOT/netlist/porcim_carray.spice
+* an idle cycle, every row written with ones, then count 16 (every unit at vref_i) and count 0
+.model pedestal_vectors d_source(input_file="$ROOT/benches/pedestal.vec")
+avectors [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d a8_d a9_d a10_d a11_d a12_d a13_d a14_d a15_d wls0_d wls1_d wls2_d wls3_d wls4_d wls5_d wls6_d wls7_d wls8_d wls9_d wls10_d wls11_d wls12_d wls13_d wls14_d wls15_d wen_d din_d th0_d th1_d th2_d th3_d th4_d th5_d] pedestal_vectors
 
-* supplies and reference
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vvref vref_pin 0 {vref}
-xrsrc vref_pin vref vss rppd w=0.5u l=1.67u b=0
-
-* row inputs
-vwls wls_src 0 {vdd}
-xrwls wls_src wls vss rppd w=0.5u l=4u b=0
-vwlp wlp_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
-xrwlp wlp_src wlp vss rppd w=0.5u l=4u b=0
-va a_src 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
-xra a_src a vss rppd w=0.5u l=4u b=0
-
-* bitlines hold a one during the write, stiff because all sixteen rows are written at once
-vbl bl_src 0 {vdd}
-xrbl bl_src bl vss rppd w=2u l=1u b=0
-vblb blb_src 0 0
-xrblb blb_src blb vss rppd w=2u l=1u b=0
-
-* column controls
-vcsf csf_src 0 pwl(0 0 16n 0 16.2n {vdd} 30n {vdd} 30.2n 0 46n 0 46.2n {vdd})
-xrcsf csf_src csf vss rppd w=0.5u l=4u b=0
-vsh sh_src 0 0
-xrsh sh_src sh vss rppd w=0.5u l=4u b=0
-vrstl rstl_src 0 {vdd}
-xrrstl rstl_src rstl vss rppd w=0.5u l=4u b=0
-
-* rows
-xrow0 a wls wlp al0 wl0 vref vdd vss porcim_rowdrv
-xrow1 a wls wlp al1 wl1 vref vdd vss porcim_rowdrv
-xrow2 a wls wlp al2 wl2 vref vdd vss porcim_rowdrv
-xrow3 a wls wlp al3 wl3 vref vdd vss porcim_rowdrv
-xrow4 a wls wlp al4 wl4 vref vdd vss porcim_rowdrv
-xrow5 a wls wlp al5 wl5 vref vdd vss porcim_rowdrv
-xrow6 a wls wlp al6 wl6 vref vdd vss porcim_rowdrv
-xrow7 a wls wlp al7 wl7 vref vdd vss porcim_rowdrv
-xrow8 a wls wlp al8 wl8 vref vdd vss porcim_rowdrv
-xrow9 a wls wlp al9 wl9 vref vdd vss porcim_rowdrv
-xrow10 a wls wlp al10 wl10 vref vdd vss porcim_rowdrv
-xrow11 a wls wlp al11 wl11 vref vdd vss porcim_rowdrv
-xrow12 a wls wlp al12 wl12 vref vdd vss porcim_rowdrv
-xrow13 a wls wlp al13 wl13 vref vdd vss porcim_rowdrv
-xrow14 a wls wlp al14 wl14 vref vdd vss porcim_rowdrv
-xrow15 a wls wlp al15 wl15 vref vdd vss porcim_rowdrv
-
-* bitcells
-xcell0 wl0 bl blb al0 d0 vdd vss porcim_bitcell
-xcell1 wl1 bl blb al1 d1 vdd vss porcim_bitcell
-xcell2 wl2 bl blb al2 d2 vdd vss porcim_bitcell
-xcell3 wl3 bl blb al3 d3 vdd vss porcim_bitcell
-xcell4 wl4 bl blb al4 d4 vdd vss porcim_bitcell
-xcell5 wl5 bl blb al5 d5 vdd vss porcim_bitcell
-xcell6 wl6 bl blb al6 d6 vdd vss porcim_bitcell
-xcell7 wl7 bl blb al7 d7 vdd vss porcim_bitcell
-xcell8 wl8 bl blb al8 d8 vdd vss porcim_bitcell
-xcell9 wl9 bl blb al9 d9 vdd vss porcim_bitcell
-xcell10 wl10 bl blb al10 d10 vdd vss porcim_bitcell
-xcell11 wl11 bl blb al11 d11 vdd vss porcim_bitcell
-xcell12 wl12 bl blb al12 d12 vdd vss porcim_bitcell
-xcell13 wl13 bl blb al13 d13 vdd vss porcim_bitcell
-xcell14 wl14 bl blb al14 d14 vdd vss porcim_bitcell
-xcell15 wl15 bl blb al15 d15 vdd vss porcim_bitcell
-
-* array and gate driver
-xarray d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cl cs sh rstl vss porcim_carray
-xgdrv csf cs vdd vss porcim_gdrv
-
-.tran 20p 59n
-.save v(cs) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-+ v(xarray.t0) v(xarray.t1) v(xarray.t2) v(xarray.t3) v(xarray.t4) v(xarray.t5) v(xarray.t6) v(xarray.t7)
-+ v(xarray.t8) v(xarray.t9) v(xarray.t10) v(xarray.t11) v(xarray.t12) v(xarray.t13) v(xarray.t14) v(xarray.t15)
+.save v(vdd) v(xcol.csf) v(xcol.cs) v(xcol.sh)
++ v(xcol.d0) v(xcol.d1) v(xcol.d2) v(xcol.d3) v(xcol.d4) v(xcol.d5) v(xcol.d6) v(xcol.d7)
++ v(xcol.d8) v(xcol.d9) v(xcol.d10) v(xcol.d11) v(xcol.d12) v(xcol.d13) v(xcol.d14) v(xcol.d15)
++ v(xcol.xarray.t0) v(xcol.xarray.t1) v(xcol.xarray.t2) v(xcol.xarray.t3) v(xcol.xarray.t4) v(xcol.xarray.t5)
++ v(xcol.xarray.t6) v(xcol.xarray.t7) v(xcol.xarray.t8) v(xcol.xarray.t9) v(xcol.xarray.t10) v(xcol.xarray.t11)
++ v(xcol.xarray.t12) v(xcol.xarray.t13) v(xcol.xarray.t14) v(xcol.xarray.t15)
+.tran 0.1n 80n
 
 .control
 run
 
-* the ramp starts at the csf edge and has ended 12 ns later
-* ramp lines hold the csf edge and the times at which cs crosses 0.7, 0.3 and 0.05 V
+* each unit from the CSF rise, where the ramp starts, to the SH rise, where the share begins
 set data = pedestal.dat
 echo "run unit before after driven" > $data
-foreach pass 1 2
-  if $pass = 1
+let half = 0.5 * v(vdd)[0]
+let early = 0.1 * v(vdd)[0]
+foreach pass 2 3
+  if $pass = 2
     set run = vref
-    set start = 16n
-    set stop = 28n
   else
     set run = ground
-    set start = 46n
-    set stop = 58n
   end
+  let from = $pass * 20e-9
+  let to = from + 20e-9
+  let start = -99
+  let stop = -99
+  meas tran start when v(xcol.csf)=$&half rise=1 from=$&from to=$&to
+  meas tran stop when v(xcol.sh)=$&early rise=1 from=$&from to=$&to
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let t_before = -99
     let t_after = -99
     let d_before = -99
-    meas tran t_before find v(xarray.t$i) at=$start
-    meas tran t_after find v(xarray.t$i) at=$stop
-    meas tran d_before find v(d$i) at=$start
+    meas tran t_before find v(xcol.xarray.t$i) at=$&start
+    meas tran t_after find v(xcol.xarray.t$i) at=$&stop
+    meas tran d_before find v(xcol.d$i) at=$&start
     echo "$run $i $&t_before $&t_after $&d_before" >> $data
   end
   let cs_end = -99
-  meas tran cs_end find v(cs) at=$stop
+  meas tran cs_end find v(xcol.cs) at=$&stop
   echo "cs $run $&cs_end" >> $data
   let t_high = -99
   let t_low = -99
   let t_end = -99
-  meas tran t_high when v(cs)=0.7 fall=1 from=$start
-  meas tran t_low when v(cs)=0.3 fall=1 from=$start
-  meas tran t_end when v(cs)=0.05 fall=1 from=$start
-  echo "ramp $run $start $&t_high $&t_low $&t_end" >> $data
+  meas tran t_high when v(xcol.cs)=0.7 fall=1 from=$&start to=$&to
+  meas tran t_low when v(xcol.cs)=0.3 fall=1 from=$&start to=$&to
+  meas tran t_end when v(xcol.cs)=0.05 fall=1 from=$&start to=$&to
+  echo "ramp $run $&start $&t_high $&t_low $&t_end" >> $data
 end
 .endc
 

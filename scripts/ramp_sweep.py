@@ -11,30 +11,26 @@ FIGURES = ("pedestal_lsb", "ramp_v_per_ns", "turnoff_ns", "step_vref_mv", "step_
 
 CONFIG = """include = "signoff/porcim.limits.toml"
 
-[[cell]]
-name = "porcim_ccell"
-schematic = "build/porcim_ccell.spice"
-
-[[cell]]
-name = "porcim_gdrv"
-schematic = "{gdrv}"
-
-[[cell]]
-name = "porcim_bitcell"
-schematic = "build/porcim_bitcell.spice"
-
-[[cell]]
-name = "porcim_rowdrv"
-schematic = "build/porcim_rowdrv.spice"
-
+[spice]
+options = "{options}"
+{cells}
 [[bench]]
 name = "pedestal"
 deck = "benches/pedestal.sp"
 post = "python3 scripts/pedestal.py"
-
-[spice]
-options = "reltol=1e-4 method=gear"
 """
+
+
+def project():
+    """The project's spice options and leaf cells, with the gate driver's netlist left to fill in."""
+    text = pathlib.Path("signoff/porcim.toml").read_text()
+    options = re.search(r'^options = "([^"]*)"', text, flags=re.M)
+    cells = re.findall(r'^\[\[cell\]\]\nname = "(\w+)"\nschematic = "([^"]+)"', text, flags=re.M)
+    if not options or not any(name == "porcim_gdrv" for name, _ in cells):
+        sys.exit("ramp_sweep: no spice options or no porcim_gdrv cell in signoff/porcim.toml")
+    listed = "".join(f'\n[[cell]]\nname = "{name}"\nschematic = "{"{gdrv}" if name == "porcim_gdrv" else path}"\n'
+                     for name, path in cells)
+    return options.group(1), listed
 
 
 def variant(folder, length):
@@ -45,12 +41,15 @@ def variant(folder, length):
     netlist = folder / f"porcim_gdrv_rb{length}.spice"
     netlist.write_text(changed)
     config = folder / f"ramp_rb{length}.toml"
-    config.write_text(CONFIG.format(gdrv=netlist))
+    options, cells = project()
+    config.write_text(CONFIG.format(options=options, cells=cells.replace("{gdrv}", str(netlist))))
     return config
 
 
 def simulate(config, corner):
-    result = subprocess.run(["signoff", "sim", str(config), "pedestal", "--corner", corner, "--samples", "0"],
+    out = config.parent / f"{config.stem}_{corner}"
+    result = subprocess.run(["signoff", "sim", str(config), "pedestal", "--corner", corner, "--samples", "0",
+                             "--out", str(out)],
                             capture_output=True, text=True)
     found = {}
     for name in FIGURES:
