@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Cycle time of the whole column: a write, a share and a compare, to a settled latched decision.
+"""Cycle time of the whole column: a write, a share and a compare, to a decision the sequencer can capture.
 
 A first run finds the line levels at counts 1 and 16. For each level the nearest code on
 each side that leaves at least 2 mV of input is chosen, and each of the four cases gets a
-measured cycle that also writes a row and steps TH from the far end of its range, so that
-DOUT must change. cycle_ns is the slowest of the four, from the CLK rise to DOUT within 10%
-of its new rail. A wrong decision or too small an input prints no figure and fails.
+measured cycle that steps TH from the far end of its range, so that DOUT must change, and
+writes a 1 into the highest active row, which the cycle before cleared, so that the count
+holds only if the write reaches the unit in time. cycle_ns is the slowest of the four, from
+the CLK rise to DOUT's 50 % crossing plus the setup time of the kit's flip-flop at DOUT's
+slew, from the Liberty file of the corner's supply. A wrong decision or too small an input
+prints no figure and fails.
 """
 
 import math
@@ -16,6 +19,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+LIBRARIES = {1.08: "slow_1p08V_125C", 1.2: "typ_1p20V_25C", 1.32: "fast_1p32V_m40C"}
+REGISTER = ("sg13g2_dfrbp_1", "D")
 sys.path.insert(0, str(ROOT / "benches"))
 import vectors  # noqa: E402
 
@@ -23,7 +29,6 @@ PERIOD_NS = 20.0
 MARGIN = 2e-3
 TAPS = 64
 COUNTS = (1, 16)
-WRITTEN_ROW = 15
 
 
 class CycleError(Exception):
@@ -54,12 +59,81 @@ def probe_cycles():
 
 
 def measured_cycles(chosen):
-    """Before each measured cycle a cycle at the far code leaves DOUT at the other value."""
+    """Before each measured cycle a cycle at the far code leaves DOUT at the other value and clears the row
+    that the measured cycle writes back to 1, the highest active one."""
     cycles = vectors.power_up()
     for count, code, expected in chosen:
-        cycles.append(vectors.cycle(count, code=0 if expected == 0 else TAPS - 1))
-        cycles.append(vectors.cycle(count, write_rows=(WRITTEN_ROW,), din=1, code=code))
+        row = count - 1
+        cycles.append(vectors.cycle(count, write_rows=(row,), din=0, code=0 if expected == 0 else TAPS - 1))
+        cycles.append(vectors.cycle(count, write_rows=(row,), din=1, code=code))
     return cycles
+
+
+def _block(text, head, where):
+    """The body between the braces that follow the first match of head."""
+    match = re.search(head, text)
+    if not match:
+        raise CycleError(f"{where}: no {head}")
+    start = text.index("{", match.end() - 1)
+    depth = 0
+    for position in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[start + 1:position]
+    raise CycleError(f"{where}: unbalanced braces after {head}")
+
+
+def _numbers(text, where):
+    try:
+        return [float(word) for word in re.sub(r'[",\\]', " ", text).split()]
+    except ValueError:
+        raise CycleError(f"{where}: a table holds something that is not a number") from None
+
+
+def _field(table, name, where):
+    match = re.search(rf"\b{name}\s*\(([^)]*)\)", table)
+    if not match:
+        raise CycleError(f"{where}: no {name}")
+    return match.group(1)
+
+
+def setup_time(liberty, slew_ns, cell=REGISTER[0], pin=REGISTER[1]):
+    """Worst setup time in ns of cell's pin at a data slew (20 to 80 %), over both edges and every clock slew."""
+    cell_text = _block(liberty, rf'\bcell\s*\(\s*"?{cell}"?\s*\)\s*{{', cell)
+    pin_text = _block(cell_text, rf'\bpin\s*\(\s*"?{pin}"?\s*\)\s*{{', f"{cell}/{pin}")
+    worst = None
+    for timing in re.finditer(r"\btiming\s*\(\s*\)\s*{", pin_text):
+        body = _block(pin_text[timing.start():], r"\btiming\s*\(\s*\)\s*{", f"{cell}/{pin}")
+        if not re.search(r"timing_type\s*:\s*\"?setup_rising\b", body):
+            continue
+        for edge in ("rise_constraint", "fall_constraint"):
+            table = _block(body, rf"\b{edge}\s*\([^)]*\)\s*{{", f"{cell}/{pin} {edge}")
+            rows, columns, values = (_numbers(_field(table, name, f"{cell}/{pin} {edge}"), edge)
+                                     for name in ("index_1", "index_2", "values"))
+            if len(values) != len(rows) * len(columns) or len(rows) < 2:
+                raise CycleError(f"{cell}/{pin} {edge}: {len(values)} values for a {len(rows)} by {len(columns)} table")
+            if not rows[0] <= slew_ns <= rows[-1]:
+                raise CycleError(f"{cell}/{pin} {edge}: a slew of {slew_ns:.4f} ns lies outside the table")
+            upper = next(k for k in range(1, len(rows)) if slew_ns <= rows[k])
+            share = (slew_ns - rows[upper - 1]) / (rows[upper] - rows[upper - 1])
+            for column in range(len(columns)):
+                low = values[(upper - 1) * len(columns) + column]
+                high = values[upper * len(columns) + column]
+                found = low + share * (high - low)
+                worst = found if worst is None else max(worst, found)
+    if worst is None:
+        raise CycleError(f"{cell}/{pin}: no setup_rising table")
+    return worst
+
+
+def liberty_for(vdd):
+    name = LIBRARIES.get(round(vdd, 2))
+    if name is None:
+        raise CycleError(f"no Liberty file of the kit's cells at {vdd} V")
+    path = LIBERTY / f"sg13g2_stdcell_{name}.lib"
+    if not path.is_file():
+        raise CycleError(f"{path}: missing")
+    return path.read_text()
 
 
 def deck(title, vector_file, cycles, control):
@@ -96,13 +170,14 @@ def sample_lines(indices):
 
 
 def edge_lines(indices, chosen):
-    """ngspice lines that time the CLK rise and DOUT's settling in each measured cycle."""
-    lines = ["let half = 0.5 * v(vdd)[0]", "let high = 0.9 * v(vdd)[0]", "let low = 0.1 * v(vdd)[0]"]
+    """ngspice lines that time the CLK rise and DOUT's crossings in each measured cycle."""
+    lines = ["let half = 0.5 * v(vdd)[0]", "let upper = 0.8 * v(vdd)[0]", "let lower = 0.2 * v(vdd)[0]"]
     for index, (_, _, expected) in zip(indices, chosen):
         start = index * PERIOD_NS
-        level, sense = ("high", "rise") if expected else ("low", "fall")
+        sense = "rise" if expected else "fall"
         lines.append(f"meas tran clock_{index} when v(CLK)=$&half rise=1 from={start - 1:g}n")
-        lines.append(f"meas tran dout_{index} when v(DOUT)=$&{level} {sense}=1 from={start:g}n")
+        for name, level in (("dout", "half"), ("upper", "upper"), ("lower", "lower")):
+            lines.append(f"meas tran {name}_{index} when v(DOUT)=$&{level} {sense}=1 from={start:g}n")
         lines.append(f"meas tran final_{index} find v(DOUT) at={start + PERIOD_NS - 0.1:g}n")
     return lines
 
@@ -126,8 +201,10 @@ def need(found, name):
     return found[name]
 
 
-def judge(found, chosen, indices, vdd):
-    """Slowest settled decision in ns, after checking every decision and its input."""
+def judge(found, chosen, indices, vdd, setup):
+    """Slowest captured decision in ns, after checking every decision and its input.
+
+    setup gives the register's setup time in ns for a DOUT slew in ns."""
     slowest = 0.0
     for index, (count, code, expected) in zip(indices, chosen):
         line, threshold = need(found, f"line_{index}"), need(found, f"threshold_{index}")
@@ -138,7 +215,8 @@ def judge(found, chosen, indices, vdd):
         final = need(found, f"final_{index}")
         if abs(final - expected * vdd) > 0.1 * vdd:
             raise CycleError(f"count {count} code {code}: DOUT ends the cycle at {final:.3f} V, not at {expected * vdd:.2f} V")
-        took = (need(found, f"dout_{index}") - need(found, f"clock_{index}")) * 1e9
+        slew = abs(need(found, f"upper_{index}") - need(found, f"lower_{index}")) * 1e9
+        took = (need(found, f"dout_{index}") - need(found, f"clock_{index}")) * 1e9 + setup(slew)
         if not 0 < took < PERIOD_NS:
             raise CycleError(f"count {count} code {code}: DOUT settled {took:.3f} ns after the CLK rise")
         slowest = max(slowest, took)
@@ -160,6 +238,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
+        liberty = liberty_for(vdd)
         probe = probe_cycles()
         (folder / "probe.vec").write_text(vectors.text(probe, "cycle probe"))
         found = simulate(folder, "probe", deck("porcim cycle probe", folder / "probe.vec", probe, sample_lines([3, 5])))
@@ -181,7 +260,8 @@ def main():
             print(f"case count {count} code {code} expects {expected}")
         print(f"level_1_mv = {levels[1] * 1e3:.4f}")
         print(f"level_16_mv = {levels[16] * 1e3:.4f}")
-        print(f"cycle_ns = {judge(found, chosen, indices, vdd):.4f}")
+        print(f"setup_ns = {setup_time(liberty, 0.1):.4f}")
+        print(f"cycle_ns = {judge(found, chosen, indices, vdd, lambda slew: setup_time(liberty, slew)):.4f}")
     except (CycleError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"cycle: {error}", file=sys.stderr)
         return 1
