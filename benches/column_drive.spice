@@ -57,6 +57,11 @@ xrth5 th5_s TH5 0 rppd w=1u l=3.6u
 * column
 xcol vdd 0 VREF CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WLS0 WLS1 WLS2 WLS3 WLS4 WLS5 WLS6 WLS7 WLS8 WLS9 WLS10 WLS11 WLS12 WLS13 WLS14 WLS15 WEN DIN TH0 TH1 TH2 TH3 TH4 TH5 DOUT porcim_column
 
+* latches at their idle state, so that every sample's operating point starts the same way
+* the run latch clears itself within one cycle in silicon, so it needs no power-up reset
+.nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}
+.nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0
+
 * DOUT into a register input
 xload_n dout_b DOUT 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xload_p dout_b DOUT vdd vdd sg13_lv_pmos w=0.6u l=0.13u

@@ -6,6 +6,7 @@ Each line is one cycle of the 50 MHz clock: the inputs change 0.5 ns after the C
 as the sequencer's registers would drive them. Columns: A0..A15 WLS0..WLS15 WEN DIN TH0..TH5.
 """
 
+import random
 from pathlib import Path
 
 PERIOD = 20e-9
@@ -13,8 +14,10 @@ SETTLE = 0.5e-9
 FOLDER = Path(__file__).parent
 
 
-def cycle(count=0, write_rows=(), din=1, code=32):
-    return {"A": [int(row < count) for row in range(16)], "WLS": [int(row in write_rows) for row in range(16)],
+def cycle(count=0, write_rows=(), din=1, code=32, active=None):
+    if active is None:
+        active = range(count)
+    return {"A": [int(row in active) for row in range(16)], "WLS": [int(row in write_rows) for row in range(16)],
             "WEN": int(bool(write_rows)), "DIN": din, "TH": [(code >> bit) & 1 for bit in range(6)]}
 
 
@@ -45,9 +48,30 @@ def history():
     return cycles
 
 
+def pedestal():
+    """An idle cycle, all rows written with ones, then count 16 and count 0."""
+    return power_up() + [cycle(16), cycle(0)]
+
+
 def energy():
-    """An idle cycle, all rows written with ones, then the counts 0 to 16."""
-    return power_up() + [cycle(count) for count in range(17)]
+    """An idle cycle, all rows written with ones, then seventeen operations, then the same without the write.
+
+    Each operation writes one row so that its cell flips, moves to a new code (the first two swing
+    between codes 63 and 0) and drives a new set of activations, drawn with a fixed seed.
+    """
+    draw = random.Random(17)
+    operations = []
+    for index in range(17):
+        code = (63, 0)[index] if index < 2 else draw.randrange(64)
+        active = [row for row in range(16) if draw.random() < 0.5]
+        operations.append((code, active))
+    cycles = power_up()
+    for index, (code, active) in enumerate(operations):
+        row, din = (index, 0) if index < 16 else (0, 1)
+        cycles.append(cycle(write_rows=(row,), din=din, code=code, active=active))
+    for code, active in operations:
+        cycles.append(cycle(code=code, active=active))
+    return cycles
 
 
 PINS = [f"A{row}" for row in range(16)] + [f"WLS{row}" for row in range(16)] + ["WEN", "DIN"] + [f"TH{bit}" for bit in range(6)]
@@ -80,6 +104,11 @@ def drive():
         "* column",
         f"xcol vdd 0 VREF CLK {' '.join(PINS)} DOUT porcim_column",
         "",
+        "* latches at their idle state, so that every sample's operating point starts the same way",
+        "* the run latch clears itself within one cycle in silicon, so it needs no power-up reset",
+        ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
+        ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
+        "",
         "* DOUT into a register input",
         "xload_n dout_b DOUT 0 0 sg13_lv_nmos w=0.3u l=0.13u",
         "xload_p dout_b DOUT vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
@@ -99,5 +128,6 @@ def text(cycles, title):
 if __name__ == "__main__":
     (FOLDER / "levels.vec").write_text(text(levels(), "levels"))
     (FOLDER / "history.vec").write_text(text(history(), "levels after count 0 and after count 16"))
-    (FOLDER / "energy.vec").write_text(text(energy(), "energy"))
+    (FOLDER / "energy.vec").write_text(text(energy(), "energy, with the write and then without"))
+    (FOLDER / "pedestal.vec").write_text(text(pedestal(), "pedestal"))
     (FOLDER / "column_drive.spice").write_text(drive())
