@@ -1,6 +1,7 @@
 * porcim pedestal testbench
 
 .include $ROOT/netlist/porcim_carray.spice
+.include $ROOT/netlist/porcim_carray_wires.spice
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -68,6 +69,7 @@ xcell15 wl15 bl blb al15 d15 vdd vss porcim_bitcell
 
 * array and gate driver
 xarray d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cl cs sh rstl vss porcim_carray
+xarray_wires cl cs sh vss porcim_carray_wires
 xgdrv csf cs vdd vss porcim_gdrv
 
 .tran 20p 59n

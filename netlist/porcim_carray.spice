@@ -25,9 +25,4 @@ xunit15 D15 t15 CL CS SH VSS porcim_ccell
 
 * line reset
 xreset CL RSTL VSS VSS sg13_lv_nmos w=2u l=0.13u
-
-* wire loads, 18 units at a 7 um pitch
-xwire_cl CL VSS cparasitic c=32f
-xwire_cs CS VSS cparasitic c=22f
-xwire_sh SH VSS cparasitic c=22f
 .ends porcim_carray
