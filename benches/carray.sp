@@ -70,28 +70,25 @@ xrow13 a13 d13 vref vdd vss row
 xrow14 a14 d14 vref vdd vss row
 xrow15 a15 d15 vref vdd vss row
 
-* compute until 7 ns, ramp, reset off at 10.3 ns, share from 10.8 to 16.5 ns
-vcsf csf_src 0 pulse(0 {vdd} 7n 0.2n 0.2n 10.3n 18n)
-xrcsf csf_src csf vss rppd w=0.5u l=2u b=0
+* compute until 7 ns, CS ramp, reset off at 10.3 ns, share from 10.8 to 16.5 ns
+* the gate driver is a schematic leaf, which would leave this row unjudged on the extraction, so its
+* ramp stands in at its tt rate of 1 V/ns (0.84 at ss, 1.3 at ff in its ramp sweep)
+vcs cs_src 0 pulse({vdd} 0 7n {vdd * 1e-9} 0.2n {10.5e-9 - vdd * 1e-9} 18n)
+xrcs cs_src cs vss rppd w=0.5u l=2u b=0
 vrstl rstl_src 0 pulse({vdd} 0 10.3n 0.2n 0.2n 6.4n 18n)
 xrrstl rstl_src rstl vss rppd w=0.5u l=2u b=0
 vrun run_src 0 pulse({vdd} 0 10.8n 0.2n 0.2n 5.5n 18n)
 xrrun run_src run vss rppd w=0.5u l=2u b=0
 
-* gate driver, and the phase generator's share stage
-xgdrv csf cs vdd vss porcim_gdrv
+* the phase generator's share stage
 xmnsha sh rstl vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmnshb sh run vss vss sg13_lv_nmos w=0.4u l=0.13u
 xmpsha sh_stack run vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmpshb sh rstl sh_stack vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* the array and the comparator's input, held in reset
+* the array, and the comparator's input transistor with its drain held low by the reset
 xarray d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cl cs sh rstl vss porcim_carray
-vth vth_src 0 0.2
-xrvth vth_src vth vss rppd w=0.5u l=2u b=0
-xrcmpclk vss cmpclk vss rppd w=0.5u l=2u b=0
-xcmp cl vth cmpclk dout vdd vss porcim_cmp
-.ic v(dout)=0
+xinput vss cl vss vdd sg13_lv_pmos w=8u l=0.3u
 
 .save v(cl) v(vref) v(cs) v(sh)
 .tran 0.5n 324n

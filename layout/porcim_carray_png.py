@@ -1,0 +1,12 @@
+# klayout -zz -r layout/porcim_carray_png.py -rd gds=build/layout/porcim_carray.gds -rd png=doc/carray_layout.png
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, 1600, 260)
