@@ -72,8 +72,8 @@ xrow15 a15 d15 vref vdd vss row
 
 * compute until 7 ns, CS ramp, reset off at 10.3 ns, share from 10.8 to 16.5 ns
 * the gate driver is a schematic leaf, which would leave this row unjudged on the extraction, so its
-* ramp stands in at its tt rate of 1 V/ns (0.84 at ss, 1.3 at ff in its ramp sweep)
-vcs cs_src 0 pulse({vdd} 0 7n {vdd * 1e-9} 0.2n {10.5e-9 - vdd * 1e-9} 18n)
+* ramp stands in at 1.1 V/ns, its rate at tt in the pedestal bench (about 0.85 at ss and 1.3 at ff)
+vcs cs_src 0 pulse({vdd} 0 7n {vdd / 1.1 * 1e-9} 0.2n {10.5e-9 - vdd / 1.1 * 1e-9} 18n)
 xrcs cs_src cs vss rppd w=0.5u l=2u b=0
 vrstl rstl_src 0 pulse({vdd} 0 10.3n 0.2n 0.2n 6.4n 18n)
 xrrstl rstl_src rstl vss rppd w=0.5u l=2u b=0

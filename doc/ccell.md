@@ -24,7 +24,61 @@ The array (netlist/porcim_carray.spice) has the ports D0 to D15, CL, CS, SH, RST
 | MS | w 0.3 um, l 0.5 um | passes vref at ss, small channel charge onto CL |
 | reset | w 2 um, l 0.13 um | clears the line (about 0.45 pF) in about 2 ns, gate RSTL |
 
-The unit pitch is taken as 7 um, so the 18 cells span about 126 um. The wire loads are cparasitic capacitors of 22 fF on CS and on SH (minimum-width lines shielded on both sides, about 0.17 fF/um) and 32 fF on CL (a wider bus over the units, about 0.25 fF/um). The threshold DAC's replica of the line capacitance must follow C_u and the CL load if either changes.
+The unit pitch is 7 um, so the 18 cells span 126 um. Until the column simulates the drawn array, its wire loads are cparasitic capacitors of 22 fF on CS and on SH and 32 fF on CL, kept in their own subcircuit (porcim_carray_wires in netlist/porcim_carray_wires.spice) and placed beside every instance of the array, so that porcim_carray itself holds devices only and can be compared with its layout. The threshold DAC's replica of the line capacitance must follow C_u and the CL load if either changes.
+
+## Layout
+
+The array is drawn by a Magic script (layout/porcim_carray.tcl) from the kit's device generators, and written to build/layout/porcim_carray.gds. The eighteen cells sit in one row at a pitch of 7.0 um, with a dummy at each end and the line reset beyond the right dummy. The block measures 130 um by 13.6 um (1768 um2).
+
+![compute array layout](carray_layout.png)
+
+The picture shows the GDS written by the script at the commit that added it, with every level of hierarchy.
+
+Each cell is built in bands from the lower edge upwards.
+
+| band | contents |
+|---|---|
+| gate lines | five Metal2 lines 0.3 um wide at a 1.2 um pitch: VSS, CS, VSS, SH, VSS, joined by a Metal1 strap in every cell |
+| switches | MC and MS side by side, sharing T on Metal1, gate stubs on Metal1 down to their lines, a substrate tie |
+| risers | T from Metal1 to TopMetal1 beside the plate, VSS from Metal2 up to the bottom-plate strip |
+| capacitor | the cap_cmim unit, its bottom plate part of one grounded Metal5 strip along the row, CL as a 0.6 um Metal3 bus under the strip |
+
+D enters each cell from the lower edge on Metal1, under the gate lines. CS and SH are identical straight lines, and a grounded line lies between each of them and everything else on Metal2, while CL and T stay above the top ground line. CL runs under the grounded Metal5 strip, which screens it from the top plates. Every unit has the same neighbours, because the dummies repeat the unit exactly, except that two vias tie D and the share gate to VSS. The ports are labelled in the top cell: D0 to D15 and RSTL on Metal1, CS, SH and VSS on Metal2, CL on Metal3.
+
+### Extracted wiring
+
+`signoff extract signoff/carray.toml porcim_carray` (capacitance only) gives these wire capacitances, device capacitance excluded.
+
+| net | total | to VSS | largest coupling |
+|---|---|---|---|
+| CL | 22.6 fF | 20.5 fF | 0.088 fF to each T |
+| CS | 29.1 fF | 23.7 fF | 1.4 fF to SH, 0.24 fF to each D |
+| SH | 22.7 fF | 20.2 fF | 1.4 fF to CS |
+| T (each unit) | 1.9 fF | 1.3 fF | 0.23 fF to each neighbouring T |
+
+CS couples 0.011 fF and SH 0.016 fF into each T, against 0.17 fF of gate overlap in MC. CL carries about 10 fF less than its estimate, so the DAC's replica (32 fF for the line wiring) must be matched again. CS carries 7 fF more than its estimate, because the compute switch's gate stub crosses under SH and two ground lines.
+
+### Verification
+
+`signoff run signoff/carray.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the carray testbench at every corner on the extracted array, and the planted fault. The last run signed off with no DRC error, 55 devices and 21 ports matched, and the levels below, in 10 s of wall time on 8 cores.
+
+The carray testbench (benches/carray.sp, scripts/carray.py) drives the array alone as in the column. Each D is pulled to vref_i or ground by a copy of the row driver's AL stage and the bitcell's read port (M7 with its gate at VDD, M8 off), vref_i comes from 0.5 V through 1 kOhm and is loaded by 5.27 kOhm, SH comes from the phase generator's NOR stage, and CL carries the comparator's input transistor (w 8 um, l 0.3 um) with its drain held low. CS falls at 1.1 V/ns through rppd at every corner, the gate driver's rate at tt in the pedestal testbench, because the gate driver is a schematic leaf and would leave the row unjudged on the extraction. One warm-up cycle is followed by counts 0 to 16 in cycles of 18 ns, and CL is sampled 0.25 ns before SH starts to fall.
+
+| corner | inl (LSB) | step (mV) | level at count 0 (mV) |
+|---|---|---|---|
+| tt | 0.0135 | 22.88 | 33.5 |
+| ss | 0.0159 | 23.44 | 21.0 |
+| ff | 0.0131 | 22.19 | 49.9 |
+| sf | 0.0145 | 23.09 | 25.2 |
+| fs | 0.0126 | 23.06 | 28.8 |
+
+vref_i settled at 0.418 V at every corner. Magic reports 110.7 fF of wiring in all (CELL.wiring_fF).
+
+scripts/layout_rules.py measures LU.b and the wide-line spacings on the GDS and found no violation. The fault tests/faults/layout_missing_via.patch leaves out the via between the share switch's drain riser and the CL bus, and LVS reports the eighteen drains unconnected.
+
+### Not run
+
+The column's benches (levels, pedestal, cycle) have not been run on the extracted array, because signoff/porcim.toml still simulates the schematic with the wire estimates. The testbench uses neither the gate driver's own ramp, which is slower at ss (about 0.85 V/ns) and faster at ff (about 1.3 V/ns), nor the whole comparator, and no mismatch was simulated. The level at count 0 (21 to 50 mV) was not traced to its sources. Wire resistance was not extracted.
 
 ## Hand calculations
 
@@ -55,6 +109,10 @@ The pedestal testbench (benches/pedestal.sp) runs this array with the gate drive
 
 A minimum-width MC (0.15 um) would hold the floor near 0.06 LSB but takes 12.4 ns to settle T at ss, far beyond the compute phase. The width was doubled to 0.3 um, which settles in 6.6 ns and raises the floor to 0.11 LSB.
 
+The first drawing spaced the gate lines 0.3 um from their ground lines, which gave 47 fF on CS and 45 fF on SH, twice the estimates, and would have slowed the CS ramp and the share. The spacing was widened to 0.9 um (a 1.2 um line pitch), which brought them to 24 fF and 20 fF to VSS.
+
+In the first drawing the three ground lines met only through the tie of the top one, so LVS found the lower lines apart from VSS. A Metal1 strap with a via on every ground line now joins them in each cell. The 0.3 um via pads of the risers also failed the minimum area of Metal2 to Metal4 (0.144 um2), and the riser pads are now 0.4 um square.
+
 ## Not run
 
-The settling time through the full D path (row driver pull-up, M7 and MC in series) was not measured in a timed cycle. With a write that ends at 3.5 ns and compute ending near 9 ns, MC alone already needs 6.6 ns at ss, so this path does not meet the 0.01 LSB settling in the planned budget and must be checked by the cycle and levels benches. The share switch MS was not sized against the share time, and no mismatch, layout or extracted run was made.
+The settling time through the full D path (row driver pull-up, M7 and MC in series) was not measured in a timed cycle. With a write that ends at 3.5 ns and compute ending near 9 ns, MC alone already needs 6.6 ns at ss, so this path does not meet the 0.01 LSB settling in the planned budget and must be checked by the cycle and levels benches. The share switch MS was not sized against the share time, and no mismatch run was made. The runs on the drawn array are listed under Layout.
