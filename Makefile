@@ -7,11 +7,11 @@ GENERATED := xschem/*.sch netlist/porcim_column.spice benches/column_drive.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 TRANSFER := build/signoff/porcim.sim.levels/spec/levels/tt
 
-.PHONY: all build netlist generated test check signoff transfer ramp-sweep history clean
+.PHONY: all build netlist layout generated test check signoff transfer ramp-sweep history clean
 
 all: transfer
 
-build: generated netlist build/porcim_function.so
+build: generated netlist layout build/porcim_function.so
 
 netlist: $(NETLISTS)
 
@@ -19,6 +19,19 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@test -s $@ && grep -qi '^\.subckt $*' $@ || { echo "netlist of $* is missing or has no subckt line"; rm -f $@; exit 1; }
+
+# the compute array, drawn by the Magic script, then the project's own LU.b and wide-line spacing check
+layout: build/layout/porcim_carray.gds
+
+build/layout/porcim_carray.gds: layout/porcim_carray.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/porcim_carray.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "no GDS, see build/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_rules.py $@
+
+# the layout picture of the datasheet
+doc/carray_layout.png: build/layout/porcim_carray.gds layout/porcim_carray_png.py
+	klayout -zz -r layout/porcim_carray_png.py -rd gds=$< -rd png=$@
 
 # typed-out files are remade and must equal what is committed
 generated:
@@ -52,6 +65,7 @@ test: build
 	python3 -m pytest -q tests
 
 signoff: build
+	signoff run signoff/carray.toml
 	signoff run signoff/porcim.toml
 
 check: test signoff

@@ -1,7 +1,6 @@
 porcim comparator: offset by a binary search at 50 MHz with the real line and dac at the inputs, delay and hold
 
 .include $ROOT/netlist/porcim_carray.spice
-.include $ROOT/netlist/porcim_carray_wires.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -28,7 +27,6 @@ xth5_low 0 th5_low 0 rppd w=0.5u l=2u b=0
 xdac_low th0_low th1_low th2_low th3_low th4_low th5_low vref_low vth_low vdd 0 porcim_dac
 xline_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
 + cl_low cs_low sh_low rstl 0 porcim_carray
-xwires_low cl_low cs_low sh_low 0 porcim_carray_wires
 xrcs_low cs_src cs_low 0 rppd w=0.5u l=2u b=0
 xsh_low 0 sh_low vdd 0 share_driver
 xcmp_low cl_low vth_low cmpclk dout_low vdd 0 porcim_cmp
@@ -45,7 +43,6 @@ xth5_high high th5_high 0 rppd w=0.5u l=2u b=0
 xdac_high th0_high th1_high th2_high th3_high th4_high th5_high vref_high vth_high vdd 0 porcim_dac
 xline_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high
 + d_high cl_high cs_high sh_high rstl 0 porcim_carray
-xwires_high cl_high cs_high sh_high 0 porcim_carray_wires
 xrcs_high cs_src cs_high 0 rppd w=0.5u l=2u b=0
 xsh_high 0 sh_high vdd 0 share_driver
 xcmp_high cl_high vth_high cmpclk dout_high vdd 0 porcim_cmp

@@ -1,6 +1,5 @@
 porcim phase generator and gate driver, edges and energy, one supply each
 .include $ROOT/netlist/porcim_carray.spice
-.include $ROOT/netlist/porcim_carray_wires.spice
 
 vp vddp 0 {vdd}
 vg vddg 0 {vdd}
@@ -16,7 +15,6 @@ xrwen wen_src wen 0 rppd w=0.5e-6 l=2e-6 b=0
 
 * half the units at vref, half at ground
 xarray vref vref vref vref vref vref vref vref 0 0 0 0 0 0 0 0 cl cs sh rstl 0 porcim_carray
-xarray_wires cl cs sh 0 porcim_carray_wires
 xgdrv csf cs vddg 0 porcim_gdrv
 xphase clk wen cs csf wlp rstl sh cmpclk vddp 0 porcim_phase
 vth vth_src 0 0.2

@@ -15,7 +15,6 @@ def column():
     lines = [
         "* porcim column, typed out by netlist/porcim_column.py",
         ".include porcim_carray.spice",
-        ".include porcim_carray_wires.spice",
         "",
         f".subckt porcim_column VDD VSS VREF CLK {addresses} {selects} WEN DIN {codes} DOUT",
         "",
@@ -29,7 +28,6 @@ def column():
         "* write, compute, share",
         "xwrite DIN WEN BL BLB VDD VSS porcim_wrdrv",
         f"xarray {drains} CL CS SH RSTL VSS porcim_carray",
-        "xarray_wires CL CS SH VSS porcim_carray_wires",
         "xgate CSF CS VDD VSS porcim_gdrv",
         "xphase CLK WEN CS CSF WLP RSTL SH CMPCLK VDD VSS porcim_phase",
         "",

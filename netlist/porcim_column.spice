@@ -1,6 +1,5 @@
 * porcim column, typed out by netlist/porcim_column.py
 .include porcim_carray.spice
-.include porcim_carray_wires.spice
 
 .subckt porcim_column VDD VSS VREF CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WLS0 WLS1 WLS2 WLS3 WLS4 WLS5 WLS6 WLS7 WLS8 WLS9 WLS10 WLS11 WLS12 WLS13 WLS14 WLS15 WEN DIN TH0 TH1 TH2 TH3 TH4 TH5 DOUT
 
@@ -41,7 +40,6 @@ xcell15 WL15 BL BLB AL15 D15 VDD VSS porcim_bitcell
 * write, compute, share
 xwrite DIN WEN BL BLB VDD VSS porcim_wrdrv
 xarray D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 CL CS SH RSTL VSS porcim_carray
-xarray_wires CL CS SH VSS porcim_carray_wires
 xgate CSF CS VDD VSS porcim_gdrv
 xphase CLK WEN CS CSF WLP RSTL SH CMPCLK VDD VSS porcim_phase
 
