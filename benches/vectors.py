@@ -74,6 +74,29 @@ def energy():
     return cycles
 
 
+def write_skew():
+    """Timed lines: row 3 written with a 1, then row 4 with a 0 while DIN moves early and WLS late.
+
+    In the skewed cycle DIN falls 0.1 ns after the CLK rise and the select moves from row 3 to row 4
+    0.8 ns after it, so the old row stays selected with the new data until then.
+    """
+    settled = power_up() + [cycle(write_rows=(3,), din=1)]
+    lines = [(index * PERIOD + SETTLE, inputs) for index, inputs in enumerate(settled)]
+    start = len(settled) * PERIOD
+    early = cycle(write_rows=(3,), din=0)
+    late = cycle(write_rows=(4,), din=0)
+    lines += [(start + 0.1e-9, early), (start + 0.8e-9, late), (start + PERIOD + SETTLE, cycle())]
+    return lines
+
+
+def timed_text(lines, title):
+    rows = [f"* {title}, typed out by benches/vectors.py"]
+    for moment, inputs in lines:
+        bits = [*inputs["A"], *inputs["WLS"], inputs["WEN"], inputs["DIN"], *inputs["TH"]]
+        rows.append(f"{moment:.4e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(rows) + "\n"
+
+
 PINS = [f"A{row}" for row in range(16)] + [f"WLS{row}" for row in range(16)] + ["WEN", "DIN"] + [f"TH{bit}" for bit in range(6)]
 
 
@@ -130,4 +153,5 @@ if __name__ == "__main__":
     (FOLDER / "history.vec").write_text(text(history(), "levels after count 0 and after count 16"))
     (FOLDER / "energy.vec").write_text(text(energy(), "energy, with the write and then without"))
     (FOLDER / "pedestal.vec").write_text(text(pedestal(), "pedestal"))
+    (FOLDER / "write_skew.vec").write_text(timed_text(write_skew(), "write with DIN early and the old WLS late"))
     (FOLDER / "column_drive.spice").write_text(drive())
