@@ -38,5 +38,29 @@ let edge_sh_rise_ns = (sh_rise - clock_rise) * 1e9
 let edge_cmpclk_rise_ns = (cmpclk_rise - clock_rise) * 1e9
 let edge_sh_fall_ns = (sh_fall - clock_rise) * 1e9
 print edge_wlp_rise_ns edge_wlp_fall_ns edge_csf_rise_ns edge_rstl_fall_ns edge_sh_rise_ns edge_cmpclk_rise_ns edge_sh_fall_ns
+
+* verilator sees two states only, so a decision still moving at a CLK rise is caught here
+* DOUT must not cross mid-rail from 0.3 ns before a rise, the kit flip-flop's setup at 1.08 V, to 0.1 ns after it
+let late_decisions = 0
+let rise = 1
+while rise < 145
+  let clock = -1
+  meas tran clock when v(CLK)=$&half rise=$&rise
+  if clock > 0
+    let window_start = clock - 0.3e-9
+    let window_end = clock + 0.1e-9
+    let crossing = -1
+    meas tran crossing when v(DOUT)=$&half cross=1 from=$&window_start to=$&window_end
+    if crossing > 0
+      let late_decisions = late_decisions + 1
+    end
+  end
+  let rise = rise + 1
+end
+print late_decisions
+if late_decisions > 0
+  let ok = 0
+  print ok
+end
 .endc
 .end
