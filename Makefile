@@ -7,7 +7,7 @@ GENERATED := xschem/*.sch netlist/porcim_column.spice benches/column_drive.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 TRANSFER := build/signoff/porcim.sim.levels/spec/levels/tt
 
-.PHONY: all build netlist layout generated test check signoff transfer ramp-sweep history clean
+.PHONY: all build netlist layout generated test check signoff transfer ramp-sweep history crossings clean
 
 all: transfer
 
@@ -60,6 +60,10 @@ ramp-sweep: build
 # every count after both ends of the range, at every corner (CI runs ff alone)
 history: build
 	for corner in tt ss ff sf fs; do signoff sim signoff/porcim.toml history --corner $$corner --samples 0; done
+
+# the pedestal, phase and cycle benches at the crossings of the operating window
+crossings: build
+	python3 scripts/crossings.py -j $(shell nproc)
 
 test: build
 	python3 -m pytest -q tests

@@ -14,7 +14,6 @@ def column():
     codes = " ".join(f"TH{bit}" for bit in range(6))
     lines = [
         "* porcim column, typed out by netlist/porcim_column.py",
-        ".include porcim_carray.spice",
         "",
         f".subckt porcim_column VDD VSS VREF CLK {addresses} {selects} WEN DIN {codes} DOUT",
         "",

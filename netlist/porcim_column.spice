@@ -1,5 +1,4 @@
 * porcim column, typed out by netlist/porcim_column.py
-.include porcim_carray.spice
 
 .subckt porcim_column VDD VSS VREF CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WLS0 WLS1 WLS2 WLS3 WLS4 WLS5 WLS6 WLS7 WLS8 WLS9 WLS10 WLS11 WLS12 WLS13 WLS14 WLS15 WEN DIN TH0 TH1 TH2 TH3 TH4 TH5 DOUT
 
