@@ -3,7 +3,7 @@ export PDK ?= ihp-sg13g2
 
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/porcim_*.sch))
 NETLISTS := $(LEAVES:%=build/%.spice)
-GENERATED := xschem/*.sch netlist/porcim_column.spice benches/column_drive.spice benches/*.vec
+GENERATED := benches/column_drive.spice benches/*.vec
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 TRANSFER := build/signoff/porcim.sim.levels/spec/levels/tt
 
@@ -22,8 +22,7 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 
 # typed-out files are remade and must equal what is committed
 generated:
-	for script in xschem/leaves.py xschem/compute.py xschem/porcim_dac.py xschem/porcim_cmp.py; do python3 $$script; done
-	python3 netlist/porcim_column.py
+	for script in xschem/porcim_cmp.py; do python3 $$script; done
 	python3 benches/vectors.py
 	git diff --exit-code -- $(GENERATED)
 

@@ -1,9 +1,12 @@
-* porcim column, typed out by netlist/porcim_column.py
+* porcim column
 .include porcim_carray.spice
 
-.subckt porcim_column VDD VSS VREF CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WLS0 WLS1 WLS2 WLS3 WLS4 WLS5 WLS6 WLS7 WLS8 WLS9 WLS10 WLS11 WLS12 WLS13 WLS14 WLS15 WEN DIN TH0 TH1 TH2 TH3 TH4 TH5 DOUT
+.subckt porcim_column VDD VSS VREF CLK
++ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
++ WLS0 WLS1 WLS2 WLS3 WLS4 WLS5 WLS6 WLS7 WLS8 WLS9 WLS10 WLS11 WLS12 WLS13 WLS14 WLS15
++ WEN DIN TH0 TH1 TH2 TH3 TH4 TH5 DOUT
 
-* rows
+* rows, a driver and a cell each
 xrow0 A0 WLS0 WLP AL0 WL0 VREF VDD VSS porcim_rowdrv
 xcell0 WL0 BL BLB AL0 D0 VDD VSS porcim_bitcell
 xrow1 A1 WLS1 WLP AL1 WL1 VREF VDD VSS porcim_rowdrv
@@ -37,8 +40,10 @@ xcell14 WL14 BL BLB AL14 D14 VDD VSS porcim_bitcell
 xrow15 A15 WLS15 WLP AL15 WL15 VREF VDD VSS porcim_rowdrv
 xcell15 WL15 BL BLB AL15 D15 VDD VSS porcim_bitcell
 
-* write, compute, share
+* bitline pair
 xwrite DIN WEN BL BLB VDD VSS porcim_wrdrv
+
+* compute, share and phases
 xarray D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 CL CS SH RSTL VSS porcim_carray
 xgate CSF CS VDD VSS porcim_gdrv
 xphase CLK WEN CS CSF WLP RSTL SH CMPCLK VDD VSS porcim_phase
@@ -47,11 +52,13 @@ xphase CLK WEN CS CSF WLP RSTL SH CMPCLK VDD VSS porcim_phase
 xdac TH0 TH1 TH2 TH3 TH4 TH5 VREF VTH VDD VSS porcim_dac
 xcmp CL VTH CMPCLK DOUT VDD VSS porcim_cmp
 
-* wire loads along 16 unit pitches of about 7 um
+* wire loads, 16 pitches of about 7 um
 xwire_bl BL VSS cparasitic c=22f
 xwire_blb BLB VSS cparasitic c=22f
 xwire_wlp WLP VSS cparasitic c=22f
 xwire_vref VREF VSS cparasitic c=30f
+
+* activation lines, one pitch each
 xwire_al0 AL0 VSS cparasitic c=2f
 xwire_al1 AL1 VSS cparasitic c=2f
 xwire_al2 AL2 VSS cparasitic c=2f
@@ -68,6 +75,8 @@ xwire_al12 AL12 VSS cparasitic c=2f
 xwire_al13 AL13 VSS cparasitic c=2f
 xwire_al14 AL14 VSS cparasitic c=2f
 xwire_al15 AL15 VSS cparasitic c=2f
+
+* read outputs, one pitch each
 xwire_d0 D0 VSS cparasitic c=2f
 xwire_d1 D1 VSS cparasitic c=2f
 xwire_d2 D2 VSS cparasitic c=2f

@@ -4,59 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/leaves.py} -400 -660 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=WL}
-C {iopin.sym} -400 -580 0 0 {name=p2 lab=BL}
-C {iopin.sym} -400 -560 0 0 {name=p3 lab=BLB}
-C {iopin.sym} -400 -540 0 0 {name=p4 lab=AL}
-C {iopin.sym} -400 -520 0 0 {name=p5 lab=D}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -400 -480 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=p8 lab=QB}
-C {lab_pin.sym} -20 0 0 0 {name=p9 lab=Q}
-C {lab_pin.sym} 20 30 0 0 {name=p10 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=p11 lab=VSS}
-T {pull-down, cell ratio 1.7 over the access device} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=p12 lab=QB}
-C {lab_pin.sym} -20 200 0 0 {name=p13 lab=Q}
-C {lab_pin.sym} 20 170 0 0 {name=p14 lab=VDD}
-C {lab_pin.sym} 20 200 0 0 {name=p15 lab=VDD}
-T {pull-up, weaker than the access device for writes} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=p16 lab=Q}
-C {lab_pin.sym} -20 400 0 0 {name=p17 lab=QB}
-C {lab_pin.sym} 20 430 0 0 {name=p18 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=p19 lab=VSS}
-T {pull-down, cell ratio 1.7 over the access device} 50 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=p20 lab=Q}
-C {lab_pin.sym} -20 600 0 0 {name=p21 lab=QB}
-C {lab_pin.sym} 20 570 0 0 {name=p22 lab=VDD}
-C {lab_pin.sym} 20 600 0 0 {name=p23 lab=VDD}
-T {pull-up, weaker than the access device for writes} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=p24 lab=BL}
-C {lab_pin.sym} -20 800 0 0 {name=p25 lab=WL}
-C {lab_pin.sym} 20 830 0 0 {name=p26 lab=Q}
-C {lab_pin.sym} 20 800 0 0 {name=p27 lab=VSS}
-T {access, minimum} 50 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=p28 lab=BLB}
-C {lab_pin.sym} -20 1000 0 0 {name=p29 lab=WL}
-C {lab_pin.sym} 20 1030 0 0 {name=p30 lab=QB}
-C {lab_pin.sym} 20 1000 0 0 {name=p31 lab=VSS}
-T {access, minimum} 50 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M7 l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=p32 lab=AL}
-C {lab_pin.sym} -20 1200 0 0 {name=p33 lab=Q}
-C {lab_pin.sym} 20 1230 0 0 {name=p34 lab=D}
-C {lab_pin.sym} 20 1200 0 0 {name=p35 lab=VSS}
-T {long l passes vref at ss and sf, w for about 12 kohm} 50 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=p36 lab=D}
-C {lab_pin.sym} -20 1400 0 0 {name=p37 lab=QB}
-C {lab_pin.sym} 20 1430 0 0 {name=p38 lab=VSS}
-C {lab_pin.sym} 20 1400 0 0 {name=p39 lab=VSS}
-T {passes ground only, so minimum length} 50 1380 0 0 0.2 0.2 {}
+T {pull-up, weaker than the access device} -430 -100 0 0 0.2 0.2 {}
+T {pull-down, cell ratio 1.7} -430 90 0 0 0.2 0.2 {}
+T {pull-up, weaker than the access device} 190 -100 0 0 0.2 0.2 {}
+T {pull-down, cell ratio 1.7} 190 90 0 0 0.2 0.2 {}
+T {access, minimum} -260 60 0 0 0.2 0.2 {}
+T {access, minimum} 180 60 0 0 0.2 0.2 {}
+T {long l passes vref at ss and sf, about 12 kohm} 590 -100 0 0 0.2 0.2 {}
+T {passes ground only, minimum l} 590 90 0 0 0.2 0.2 {}
+N -120 -30 -120 30 {}
+N 120 -30 120 30 {}
+N -80 -60 -60 -60 {}
+N -60 -60 -60 60 {}
+N -60 60 -80 60 {}
+N 80 -60 60 -60 {}
+N 60 -60 60 60 {}
+N 60 60 80 60 {}
+N -120 10 60 10 {}
+N 120 -10 -60 -10 {}
+N -150 -130 150 -130 {}
+N -120 -90 -120 -130 {}
+N 120 -90 120 -130 {}
+N -150 130 150 130 {}
+N -120 90 -120 130 {}
+N 120 90 120 130 {}
+N -170 -20 -120 -20 {}
+N 170 -20 120 -20 {}
+N -300 -200 -300 200 {}
+N -230 -20 -300 -20 {}
+N 300 -200 300 200 {}
+N 230 -20 300 -20 {}
+N -200 20 -200 180 {}
+N 200 20 200 180 {}
+N -340 180 340 180 {}
+N 520 -30 520 30 {}
+N 520 0 600 0 {}
+N 520 -90 520 -130 {}
+N 520 90 520 130 {}
+N 480 -60 440 -60 {}
+N 480 60 440 60 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -60 0 1 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} -120 10 0 0 {name=l1 lab=Q}
+C {lab_wire.sym} 120 -10 0 1 {name=l2 lab=QB}
+C {lab_pin.sym} -150 -130 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} -150 130 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} -120 -60 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} -120 60 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 120 -60 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 120 60 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 3 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 1 1 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 -20 1 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 200 -20 1 0 {name=l10 lab=VSS}
+C {iopin.sym} -300 -200 3 0 {name=l11 lab=BL}
+C {iopin.sym} 300 -200 3 0 {name=l12 lab=BLB}
+C {iopin.sym} -340 180 0 1 {name=l13 lab=WL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -60 0 0 {name=M7 l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {iopin.sym} 600 0 0 0 {name=l14 lab=D}
+C {iopin.sym} 520 -130 3 0 {name=l15 lab=AL}
+C {lab_pin.sym} 520 130 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 440 -60 0 0 {name=l17 lab=Q}
+C {lab_pin.sym} 440 60 0 0 {name=l18 lab=QB}
+C {lab_pin.sym} 520 -60 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 520 60 0 1 {name=l20 lab=VSS}
+C {iopin.sym} -520 -260 0 1 {name=l21 lab=VDD}
+C {iopin.sym} -520 -230 0 1 {name=l22 lab=VSS}

@@ -4,398 +4,512 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/leaves.py} -400 -660 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=CLK}
-C {iopin.sym} -400 -580 0 0 {name=p2 lab=WEN}
-C {iopin.sym} -400 -560 0 0 {name=p3 lab=CS}
-C {iopin.sym} -400 -540 0 0 {name=p4 lab=CSF}
-C {iopin.sym} -400 -520 0 0 {name=p5 lab=WLP}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=RSTL}
-C {iopin.sym} -400 -480 0 0 {name=p7 lab=SH}
-C {iopin.sym} -400 -460 0 0 {name=p8 lab=CMPCLK}
-C {iopin.sym} -400 -440 0 0 {name=p9 lab=VDD}
-C {iopin.sym} -400 -420 0 0 {name=p10 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPSLOW l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=p11 lab=clk_late_b}
-C {lab_pin.sym} -20 0 0 0 {name=p12 lab=CLK}
-C {lab_pin.sym} 20 -30 0 0 {name=p13 lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=p14 lab=VDD}
-T {resets the pulse before the next rise} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNSLOW l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=p15 lab=clk_late_b}
-C {lab_pin.sym} -20 200 0 0 {name=p16 lab=CLK}
-C {lab_pin.sym} 20 230 0 0 {name=p17 lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=p18 lab=VSS}
-T {long l: slow fall sets the pulse width} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNSETA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=p19 lab=run_b}
-C {lab_pin.sym} -20 400 0 0 {name=p20 lab=CLK}
-C {lab_pin.sym} 20 430 0 0 {name=p21 lab=set_stack}
-C {lab_pin.sym} 20 400 0 0 {name=p22 lab=VSS}
-T {set stack, overrides mplatch} 50 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNSETB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=p23 lab=set_stack}
-C {lab_pin.sym} -20 600 0 0 {name=p24 lab=clk_late_b}
-C {lab_pin.sym} 20 630 0 0 {name=p25 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=p26 lab=VSS}
-T {set stack, overrides mplatch} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPLATCH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=p27 lab=run_b}
-C {lab_pin.sym} -20 800 0 0 {name=p28 lab=run}
-C {lab_pin.sym} 20 770 0 0 {name=p29 lab=VDD}
-C {lab_pin.sym} 20 800 0 0 {name=p30 lab=VDD}
-T {weak, so the set stack wins} 50 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPEND l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 0 {name=p31 lab=run_b}
-C {lab_pin.sym} -20 1000 0 0 {name=p32 lab=line_end}
-C {lab_pin.sym} 20 970 0 0 {name=p33 lab=VDD}
-C {lab_pin.sym} 20 1000 0 0 {name=p34 lab=VDD}
-T {long l: trips low on the slow line end, less crowbar} 50 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNHOLDA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=p35 lab=run_b}
-C {lab_pin.sym} -20 1200 0 0 {name=p36 lab=run}
-C {lab_pin.sym} 20 1230 0 0 {name=p37 lab=hold_stack}
-C {lab_pin.sym} 20 1200 0 0 {name=p38 lab=VSS}
-T {holds the run} 50 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNHOLDB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=p39 lab=hold_stack}
-C {lab_pin.sym} -20 1400 0 0 {name=p40 lab=line_end}
-C {lab_pin.sym} 20 1430 0 0 {name=p41 lab=VSS}
-C {lab_pin.sym} 20 1400 0 0 {name=p42 lab=VSS}
-T {holds the run} 50 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNRUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=p43 lab=run}
-C {lab_pin.sym} 380 0 0 0 {name=p44 lab=run_b}
-C {lab_pin.sym} 420 30 0 0 {name=p45 lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=p46 lab=VSS}
-T {drives most of the block} 450 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPRUN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 230 0 0 {name=p47 lab=run}
-C {lab_pin.sym} 380 200 0 0 {name=p48 lab=run_b}
-C {lab_pin.sym} 420 170 0 0 {name=p49 lab=VDD}
-C {lab_pin.sym} 420 200 0 0 {name=p50 lab=VDD}
-T {drives most of the block} 450 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNLINE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=p51 lab=line}
-C {lab_pin.sym} 380 400 0 0 {name=p52 lab=run}
-C {lab_pin.sym} 420 430 0 0 {name=p53 lab=VSS}
-C {lab_pin.sym} 420 400 0 0 {name=p54 lab=VSS}
-T {on resistance well below the line, slow recharge} 450 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPLINE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=p55 lab=line}
-C {lab_pin.sym} 380 600 0 0 {name=p56 lab=run}
-C {lab_pin.sym} 420 570 0 0 {name=p57 lab=VDD}
-C {lab_pin.sym} 420 600 0 0 {name=p58 lab=VDD}
-T {on resistance well below the line, slow recharge} 450 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RLINE w=0.5e-6 l=578e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 770 0 0 {name=p59 lab=line}
-C {lab_pin.sym} 400 830 0 0 {name=p60 lab=line_end}
-T {csf rise 7.3 ns after the wlp fall at ss} 450 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MPRESET l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1030 0 0 {name=p61 lab=line_end}
-C {lab_pin.sym} 380 1000 0 0 {name=p62 lab=run}
-C {lab_pin.sym} 420 970 0 0 {name=p63 lab=VDD}
-C {lab_pin.sym} 420 1000 0 0 {name=p64 lab=VDD}
-T {resets the line end between runs} 450 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNWRITEA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=p65 lab=write_gate}
-C {lab_pin.sym} 380 1200 0 0 {name=p66 lab=run}
-C {lab_pin.sym} 420 1230 0 0 {name=p67 lab=write_stack}
-C {lab_pin.sym} 420 1200 0 0 {name=p68 lab=VSS}
-T {small} 450 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MNWRITEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 0 {name=p69 lab=write_stack}
-C {lab_pin.sym} 380 1400 0 0 {name=p70 lab=WEN}
-C {lab_pin.sym} 420 1430 0 0 {name=p71 lab=VSS}
-C {lab_pin.sym} 420 1400 0 0 {name=p72 lab=VSS}
-T {small} 450 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPWRITEA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=p73 lab=write_gate}
-C {lab_pin.sym} 780 0 0 0 {name=p74 lab=run}
-C {lab_pin.sym} 820 -30 0 0 {name=p75 lab=VDD}
-C {lab_pin.sym} 820 0 0 0 {name=p76 lab=VDD}
-T {small} 850 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPWRITEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 230 0 0 {name=p77 lab=write_gate}
-C {lab_pin.sym} 780 200 0 0 {name=p78 lab=WEN}
-C {lab_pin.sym} 820 170 0 0 {name=p79 lab=VDD}
-C {lab_pin.sym} 820 200 0 0 {name=p80 lab=VDD}
-T {small} 850 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RSTART w=0.5e-6 l=85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=p81 lab=write_gate}
-C {lab_pin.sym} 800 430 0 0 {name=p82 lab=write_start}
-T {wlp rise 1.25 ns after the clk rise at ff} 850 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CSTART model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=p83 lab=write_start}
-C {lab_pin.sym} 800 630 0 0 {name=p84 lab=VSS}
-T {wlp start timer} 850 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MNSTART l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 0 {name=p85 lab=write_on}
-C {lab_pin.sym} 780 800 0 0 {name=p86 lab=write_start}
-C {lab_pin.sym} 820 830 0 0 {name=p87 lab=VSS}
-C {lab_pin.sym} 820 800 0 0 {name=p88 lab=VSS}
-T {start slicer} 850 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MPSTART l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1030 0 0 {name=p89 lab=write_on}
-C {lab_pin.sym} 780 1000 0 0 {name=p90 lab=write_gate}
-C {lab_pin.sym} 820 970 0 0 {name=p91 lab=VDD}
-C {lab_pin.sym} 820 1000 0 0 {name=p92 lab=VDD}
-T {weak, trips low on the slow ramp} 850 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MPSNAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=p93 lab=write_on}
-C {lab_pin.sym} 780 1200 0 0 {name=p94 lab=write_on_b}
-C {lab_pin.sym} 820 1170 0 0 {name=p95 lab=VDD}
-C {lab_pin.sym} 820 1200 0 0 {name=p96 lab=VDD}
-T {feedback, one clean edge from the slow ramp} 850 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MNWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 0 {name=p97 lab=write_on_b}
-C {lab_pin.sym} 780 1400 0 0 {name=p98 lab=write_on}
-C {lab_pin.sym} 820 1430 0 0 {name=p99 lab=VSS}
-C {lab_pin.sym} 820 1400 0 0 {name=p100 lab=VSS}
-T {small} 850 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=p101 lab=write_on_b}
-C {lab_pin.sym} 1180 0 0 0 {name=p102 lab=write_on}
-C {lab_pin.sym} 1220 -30 0 0 {name=p103 lab=VDD}
-C {lab_pin.sym} 1220 0 0 0 {name=p104 lab=VDD}
-T {small} 1250 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RSTOP w=0.5e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 170 0 0 {name=p105 lab=write_on_b}
-C {lab_pin.sym} 1200 230 0 0 {name=p106 lab=write_stop}
-T {wlp width, about 1.6 ns at ss} 1250 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CSTOP model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=p107 lab=write_stop}
-C {lab_pin.sym} 1200 430 0 0 {name=p108 lab=VSS}
-T {wlp width timer} 1250 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNWLPGA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=p109 lab=wlp_n}
-C {lab_pin.sym} 1180 600 0 0 {name=p110 lab=write_on}
-C {lab_pin.sym} 1220 630 0 0 {name=p111 lab=wlpg_stack}
-C {lab_pin.sym} 1220 600 0 0 {name=p112 lab=VSS}
-T {drives the wlp buffer} 1250 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MNWLPGB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=p113 lab=wlpg_stack}
-C {lab_pin.sym} 1180 800 0 0 {name=p114 lab=write_stop}
-C {lab_pin.sym} 1220 830 0 0 {name=p115 lab=VSS}
-C {lab_pin.sym} 1220 800 0 0 {name=p116 lab=VSS}
-T {drives the wlp buffer} 1250 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPWLPGA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 0 {name=p117 lab=wlp_n}
-C {lab_pin.sym} 1180 1000 0 0 {name=p118 lab=write_on}
-C {lab_pin.sym} 1220 970 0 0 {name=p119 lab=VDD}
-C {lab_pin.sym} 1220 1000 0 0 {name=p120 lab=VDD}
-T {drives the wlp buffer} 1250 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPWLPGB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 0 {name=p121 lab=wlp_n}
-C {lab_pin.sym} 1180 1200 0 0 {name=p122 lab=write_stop}
-C {lab_pin.sym} 1220 1170 0 0 {name=p123 lab=VDD}
-C {lab_pin.sym} 1220 1200 0 0 {name=p124 lab=VDD}
-T {drives the wlp buffer} 1250 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MNWLP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 0 {name=p125 lab=WLP}
-C {lab_pin.sym} 1180 1400 0 0 {name=p126 lab=wlp_n}
-C {lab_pin.sym} 1220 1430 0 0 {name=p127 lab=VSS}
-C {lab_pin.sym} 1220 1400 0 0 {name=p128 lab=VSS}
-T {wlp drives 16 row drivers} 1250 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPWLP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=p129 lab=WLP}
-C {lab_pin.sym} 1580 0 0 0 {name=p130 lab=wlp_n}
-C {lab_pin.sym} 1620 -30 0 0 {name=p131 lab=VDD}
-C {lab_pin.sym} 1620 0 0 0 {name=p132 lab=VDD}
-T {wlp drives 16 row drivers} 1650 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=p133 lab=arm_b}
-C {lab_pin.sym} 1580 200 0 0 {name=p134 lab=run}
-C {lab_pin.sym} 1620 230 0 0 {name=p135 lab=VSS}
-C {lab_pin.sym} 1620 200 0 0 {name=p136 lab=VSS}
-T {small} 1650 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MNARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 0 {name=p137 lab=arm_b}
-C {lab_pin.sym} 1580 400 0 0 {name=p138 lab=arm}
-C {lab_pin.sym} 1620 430 0 0 {name=p139 lab=VSS}
-C {lab_pin.sym} 1620 400 0 0 {name=p140 lab=VSS}
-T {small} 1650 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 630 0 0 {name=p141 lab=arm_stack}
-C {lab_pin.sym} 1580 600 0 0 {name=p142 lab=run}
-C {lab_pin.sym} 1620 570 0 0 {name=p143 lab=VDD}
-C {lab_pin.sym} 1620 600 0 0 {name=p144 lab=VDD}
-T {small} 1650 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MPARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 830 0 0 {name=p145 lab=arm_b}
-C {lab_pin.sym} 1580 800 0 0 {name=p146 lab=arm}
-C {lab_pin.sym} 1620 770 0 0 {name=p147 lab=arm_stack}
-C {lab_pin.sym} 1620 800 0 0 {name=p148 lab=VDD}
-T {small} 1650 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MPKEEP l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1030 0 0 {name=p149 lab=arm}
-C {lab_pin.sym} 1580 1000 0 0 {name=p150 lab=arm_b}
-C {lab_pin.sym} 1620 970 0 0 {name=p151 lab=VDD}
-C {lab_pin.sym} 1620 1000 0 0 {name=p152 lab=VDD}
-T {weak, so the detector clears it} 1650 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MNKEEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=p153 lab=arm}
-C {lab_pin.sym} 1580 1200 0 0 {name=p154 lab=arm_b}
-C {lab_pin.sym} 1620 1230 0 0 {name=p155 lab=VSS}
-C {lab_pin.sym} 1620 1200 0 0 {name=p156 lab=VSS}
-T {small} 1650 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MNCLEAR l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 0 {name=p157 lab=arm}
-C {lab_pin.sym} 1580 1400 0 0 {name=p158 lab=det_out}
-C {lab_pin.sym} 1620 1430 0 0 {name=p159 lab=VSS}
-C {lab_pin.sym} 1620 1400 0 0 {name=p160 lab=VSS}
-T {same l as the mirror, trips near balance} 1650 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNRSTL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=p161 lab=RSTL}
-C {lab_pin.sym} 1980 0 0 0 {name=p162 lab=arm_b}
-C {lab_pin.sym} 2020 30 0 0 {name=p163 lab=VSS}
-C {lab_pin.sym} 2020 0 0 0 {name=p164 lab=VSS}
-T {fast fall after the trip, slow rise keeps the sh gap} 2050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MPRSTL l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 230 0 0 {name=p165 lab=RSTL}
-C {lab_pin.sym} 1980 200 0 0 {name=p166 lab=arm_b}
-C {lab_pin.sym} 2020 170 0 0 {name=p167 lab=VDD}
-C {lab_pin.sym} 2020 200 0 0 {name=p168 lab=VDD}
-T {fast fall after the trip, slow rise keeps the sh gap} 2050 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MPCSFA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 430 0 0 {name=p169 lab=CSF}
-C {lab_pin.sym} 1980 400 0 0 {name=p170 lab=RSTL}
-C {lab_pin.sym} 2020 370 0 0 {name=p171 lab=VDD}
-C {lab_pin.sym} 2020 400 0 0 {name=p172 lab=VDD}
-T {one gdrv input} 2050 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MPCSFB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 630 0 0 {name=p173 lab=CSF}
-C {lab_pin.sym} 1980 600 0 0 {name=p174 lab=run}
-C {lab_pin.sym} 2020 570 0 0 {name=p175 lab=VDD}
-C {lab_pin.sym} 2020 600 0 0 {name=p176 lab=VDD}
-T {one gdrv input} 2050 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MNCSFA l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=p177 lab=CSF}
-C {lab_pin.sym} 1980 800 0 0 {name=p178 lab=RSTL}
-C {lab_pin.sym} 2020 830 0 0 {name=p179 lab=csf_stack}
-C {lab_pin.sym} 2020 800 0 0 {name=p180 lab=VSS}
-T {long l: slow fall keeps the rstl gap} 2050 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MNCSFB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 0 {name=p181 lab=csf_stack}
-C {lab_pin.sym} 1980 1000 0 0 {name=p182 lab=run}
-C {lab_pin.sym} 2020 1030 0 0 {name=p183 lab=VSS}
-C {lab_pin.sym} 2020 1000 0 0 {name=p184 lab=VSS}
-T {slow fall} 2050 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MNSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=p185 lab=SH}
-C {lab_pin.sym} 1980 1200 0 0 {name=p186 lab=RSTL}
-C {lab_pin.sym} 2020 1230 0 0 {name=p187 lab=VSS}
-C {lab_pin.sym} 2020 1200 0 0 {name=p188 lab=VSS}
-T {sh drives 40 fF} 2050 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=MNSHB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 0 {name=p189 lab=SH}
-C {lab_pin.sym} 1980 1400 0 0 {name=p190 lab=run}
-C {lab_pin.sym} 2020 1430 0 0 {name=p191 lab=VSS}
-C {lab_pin.sym} 2020 1400 0 0 {name=p192 lab=VSS}
-T {fast sh fall at the clk rise} 2050 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 0 {name=p193 lab=sh_stack}
-C {lab_pin.sym} 2380 0 0 0 {name=p194 lab=run}
-C {lab_pin.sym} 2420 -30 0 0 {name=p195 lab=VDD}
-C {lab_pin.sym} 2420 0 0 0 {name=p196 lab=VDD}
-T {sh drives 40 fF} 2450 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MPSHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 230 0 0 {name=p197 lab=SH}
-C {lab_pin.sym} 2380 200 0 0 {name=p198 lab=RSTL}
-C {lab_pin.sym} 2420 170 0 0 {name=p199 lab=sh_stack}
-C {lab_pin.sym} 2420 200 0 0 {name=p200 lab=VDD}
-T {sh drives 40 fF} 2450 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RSHARE w=0.5e-6 l=270e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 370 0 0 {name=p201 lab=RSTL}
-C {lab_pin.sym} 2400 430 0 0 {name=p202 lab=share_end}
-T {cmpclk 1.6 ns after the sh rise at ff} 2450 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MNCMPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 0 {name=p203 lab=CMPCLK}
-C {lab_pin.sym} 2380 600 0 0 {name=p204 lab=share_end}
-C {lab_pin.sym} 2420 630 0 0 {name=p205 lab=VSS}
-C {lab_pin.sym} 2420 600 0 0 {name=p206 lab=VSS}
-T {holds cmpclk low while rstl is high} 2450 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MNCMPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 770 0 0 {name=p207 lab=CMPCLK}
-C {lab_pin.sym} 2380 800 0 0 {name=p208 lab=run}
-C {lab_pin.sym} 2420 830 0 0 {name=p209 lab=VSS}
-C {lab_pin.sym} 2420 800 0 0 {name=p210 lab=VSS}
-T {cmpclk fall at the clk rise} 2450 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPCMPA l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1030 0 0 {name=p211 lab=cmp_stack}
-C {lab_pin.sym} 2380 1000 0 0 {name=p212 lab=run}
-C {lab_pin.sym} 2420 970 0 0 {name=p213 lab=VDD}
-C {lab_pin.sym} 2420 1000 0 0 {name=p214 lab=VDD}
-T {cmpclk drives 20 fF} 2450 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MPCMPB l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1230 0 0 {name=p215 lab=CMPCLK}
-C {lab_pin.sym} 2380 1200 0 0 {name=p216 lab=share_end}
-C {lab_pin.sym} 2420 1170 0 0 {name=p217 lab=cmp_stack}
-C {lab_pin.sym} 2420 1200 0 0 {name=p218 lab=VDD}
-T {cmpclk drives 20 fF} 2450 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1400 0 0 {name=MPDETRUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1430 0 0 {name=p219 lab=det_run}
-C {lab_pin.sym} 2380 1400 0 0 {name=p220 lab=run}
-C {lab_pin.sym} 2420 1370 0 0 {name=p221 lab=VDD}
-C {lab_pin.sym} 2420 1400 0 0 {name=p222 lab=VDD}
-T {off during the run} 2450 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MPDETARM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 30 0 0 {name=p223 lab=det_arm}
-C {lab_pin.sym} 2780 0 0 0 {name=p224 lab=arm_b}
-C {lab_pin.sym} 2820 -30 0 0 {name=p225 lab=det_run}
-C {lab_pin.sym} 2820 0 0 0 {name=p226 lab=VDD}
-T {off once tripped} 2850 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=MPDETCS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 230 0 0 {name=p227 lab=det_cs}
-C {lab_pin.sym} 2780 200 0 0 {name=p228 lab=CS}
-C {lab_pin.sym} 2820 170 0 0 {name=p229 lab=det_arm}
-C {lab_pin.sym} 2820 200 0 0 {name=p230 lab=VDD}
-T {off while cs is high} 2850 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RTAIL w=0.5e-6 l=55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 370 0 0 {name=p231 lab=det_cs}
-C {lab_pin.sym} 2800 430 0 0 {name=p232 lab=det_tail}
-T {tail current, about 3 uA at tt} 2850 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MPPAIRA l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 630 0 0 {name=p233 lab=det_out}
-C {lab_pin.sym} 2780 600 0 0 {name=p234 lab=CS}
-C {lab_pin.sym} 2820 570 0 0 {name=p235 lab=det_tail}
-C {lab_pin.sym} 2820 600 0 0 {name=p236 lab=VDD}
-T {6 um2 pair for the five sigma window} 2850 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MPPAIRB l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 830 0 0 {name=p237 lab=det_mirror}
-C {lab_pin.sym} 2780 800 0 0 {name=p238 lab=det_ref}
-C {lab_pin.sym} 2820 770 0 0 {name=p239 lab=det_tail}
-C {lab_pin.sym} 2820 800 0 0 {name=p240 lab=VDD}
-T {matches mppaira} 2850 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MNMIRA l=1.0u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 970 0 0 {name=p241 lab=det_mirror}
-C {lab_pin.sym} 2780 1000 0 0 {name=p242 lab=det_mirror}
-C {lab_pin.sym} 2820 1030 0 0 {name=p243 lab=VSS}
-C {lab_pin.sym} 2820 1000 0 0 {name=p244 lab=VSS}
-T {mirror input, 3 um2 for match} 2850 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MNMIRB l=1.0u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 0 {name=p245 lab=det_out}
-C {lab_pin.sym} 2780 1200 0 0 {name=p246 lab=det_mirror}
-C {lab_pin.sym} 2820 1230 0 0 {name=p247 lab=VSS}
-C {lab_pin.sym} 2820 1200 0 0 {name=p248 lab=VSS}
-T {mirror output, matches mnmira} 2850 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1400 0 0 {name=MNIDLE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1370 0 0 {name=p249 lab=det_out}
-C {lab_pin.sym} 2780 1400 0 0 {name=p250 lab=run}
-C {lab_pin.sym} 2820 1430 0 0 {name=p251 lab=VSS}
-C {lab_pin.sym} 2820 1400 0 0 {name=p252 lab=VSS}
-T {holds the output low during the run} 2850 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MNREF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -30 0 0 {name=p253 lab=det_ref}
-C {lab_pin.sym} 3180 0 0 0 {name=p254 lab=run}
-C {lab_pin.sym} 3220 30 0 0 {name=p255 lab=VSS}
-C {lab_pin.sym} 3220 0 0 0 {name=p256 lab=VSS}
-T {clears the reference during the run} 3250 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 200 0 0 {name=CKICK model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 170 0 0 {name=p257 lab=line}
-C {lab_pin.sym} 3200 230 0 0 {name=p258 lab=det_ref}
-T {ref about 42 mV at tt with ckeep} 3250 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 400 0 0 {name=CKEEP model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 370 0 0 {name=p259 lab=det_ref}
-C {lab_pin.sym} 3200 430 0 0 {name=p260 lab=VSS}
-T {ref about 42 mV at tt with ckick} 3250 380 0 0 0.2 0.2 {}
+T {resets the pulse before the next rise} -100 160 0 0 0.2 0.2 {}
+T {long l: slow fall sets the pulse width} -100 260 0 0 0.2 0.2 {}
+T {set stack, overrides mplatch} 220 0 0 0 0.2 0.2 {}
+T {weak, so the set stack wins} 200 -150 0 0 0.2 0.2 {}
+T {long l: trips low on the slow line end} 600 -170 0 0 0.2 0.2 {}
+T {holds the run} 620 180 0 0 0.2 0.2 {}
+T {drives most of the block} 760 -80 0 0 0.2 0.2 {}
+T {on resistance well below the line, slow recharge} 840 -160 0 0 0.2 0.2 {}
+T {csf rise 7.3 ns after the wlp fall at ss} 1060 -60 0 0 0.2 0.2 {}
+T {resets the line end between runs} 1170 -170 0 0 0.2 0.2 {}
+T {small} 1670 -90 0 0 0.2 0.2 {}
+T {wlp rise 1.25 ns after the clk rise at ff} 1680 -60 0 0 0.2 0.2 {}
+T {wlp start timer} 1820 140 0 0 0.2 0.2 {}
+T {weak, trips low on the slow ramp} 1920 -190 0 0 0.2 0.2 {}
+T {start slicer} 1940 150 0 0 0.2 0.2 {}
+T {feedback, one clean edge from the slow ramp} 2140 -190 0 0 0.2 0.2 {}
+T {small} 2300 -80 0 0 0.2 0.2 {}
+T {wlp width, about 1.6 ns at ss} 2400 -60 0 0 0.2 0.2 {}
+T {wlp width timer} 2540 140 0 0 0.2 0.2 {}
+T {drives the wlp buffer} 2870 -90 0 0 0.2 0.2 {}
+T {wlp drives 16 row drivers} 3020 -80 0 0 0.2 0.2 {}
+T {small} 3570 -150 0 0 0.2 0.2 {}
+T {weak, so the detector clears it} 3660 -80 0 0 0.2 0.2 {}
+T {small} 3660 20 0 0 0.2 0.2 {}
+T {same l as the mirror, trips near balance} 3820 120 0 0 0.2 0.2 {}
+T {fast fall after the trip, slow rise keeps the sh gap} 3200 340 0 0 0.2 0.2 {}
+T {one gdrv input} 4130 410 0 0 0.2 0.2 {}
+T {one gdrv input} 4150 380 0 0 0.2 0.2 {}
+T {long l: slow fall keeps the rstl gap} 4050 550 0 0 0.2 0.2 {}
+T {slow fall} 4050 630 0 0 0.2 0.2 {}
+T {sh drives 40 ff} 4130 850 0 0 0.2 0.2 {}
+T {sh drives 40 ff} 4050 930 0 0 0.2 0.2 {}
+T {sh drives 40 ff} 4130 1100 0 0 0.2 0.2 {}
+T {fast sh fall at the clk rise} 4150 1120 0 0 0.2 0.2 {}
+T {cmpclk 1.6 ns after the sh rise at ff} 3940 1440 0 0 0.2 0.2 {}
+T {cmpclk drives 20 ff} 4370 1350 0 0 0.2 0.2 {}
+T {cmpclk drives 20 ff} 4290 1430 0 0 0.2 0.2 {}
+T {holds cmpclk low while rstl is high} 4370 1600 0 0 0.2 0.2 {}
+T {cmpclk fall at the clk rise} 4390 1620 0 0 0.2 0.2 {}
+T {off during the run} 4600 -220 0 0 0.2 0.2 {}
+T {off once tripped} 4600 -130 0 0 0.2 0.2 {}
+T {off while cs is high} 4600 -40 0 0 0.2 0.2 {}
+T {tail current, about 3 ua at tt} 4840 90 0 0 0.2 0.2 {}
+T {6 um2 pair for the five sigma window} 4280 140 0 0 0.2 0.2 {}
+T {matches mppaira} 4960 170 0 0 0.2 0.2 {}
+T {mirror output, matches mnmira} 4340 390 0 0 0.2 0.2 {}
+T {mirror input, 3 um2 for match} 4920 340 0 0 0.2 0.2 {}
+T {holds the output low during the run} 4260 420 0 0 0.2 0.2 {}
+T {ref about 42 mv at tt with ckeep} 4900 -60 0 0 0.2 0.2 {}
+T {ref about 42 mv at tt with ckick} 5160 220 0 0 0.2 0.2 {}
+T {clears the reference during the run} 5320 80 0 0 0.2 0.2 {}
+N 170 220 170 260 {}
+N 130 190 110 190 {}
+N 110 190 110 290 {}
+N 110 290 130 290 {}
+N 170 160 170 140 {}
+N 170 320 170 340 {}
+N -60 60 380 60 {}
+N 60 60 60 240 {}
+N 60 240 110 240 {}
+N 170 240 300 240 {}
+N 300 240 300 140 {}
+N 300 140 380 140 {}
+N 420 90 420 110 {}
+N 420 170 420 190 {}
+N 420 -30 420 30 {}
+N 580 -30 580 30 {}
+N 580 90 580 110 {}
+N 420 0 560 0 {}
+N 560 0 580 0 {}
+N 420 -90 420 -110 {}
+N 580 -90 580 -110 {}
+N 580 170 580 190 {}
+N 740 -20 740 20 {}
+N 700 -50 680 -50 {}
+N 680 -50 680 50 {}
+N 680 50 700 50 {}
+N 740 -80 740 -100 {}
+N 740 80 740 100 {}
+N 580 0 680 0 {}
+N 740 0 880 0 {}
+N 980 -20 980 20 {}
+N 940 -50 920 -50 {}
+N 920 -50 920 50 {}
+N 920 50 940 50 {}
+N 980 -80 980 -100 {}
+N 980 80 980 100 {}
+N 880 0 920 0 {}
+N 980 0 1090 0 {}
+N 1150 0 1250 0 {}
+N 1250 0 1250 -30 {}
+N 1250 0 1320 0 {}
+N 1250 -90 1250 -110 {}
+N 1520 -30 1520 10 {}
+N 1620 -30 1620 0 {}
+N 1620 0 1520 0 {}
+N 1520 70 1520 90 {}
+N 1480 -60 1460 -60 {}
+N 1460 -60 1460 40 {}
+N 1460 40 1480 40 {}
+N 1580 -60 1560 -60 {}
+N 1560 -60 1560 -120 {}
+N 1560 -120 1440 -120 {}
+N 1440 -120 1440 120 {}
+N 1440 120 1480 120 {}
+N 1520 -90 1520 -110 {}
+N 1620 -90 1620 -110 {}
+N 1520 150 1520 170 {}
+N 1380 40 1440 40 {}
+N 1620 0 1710 0 {}
+N 1770 0 1840 0 {}
+N 1840 0 1840 30 {}
+N 1840 90 1840 110 {}
+N 1840 0 1920 0 {}
+N 1920 0 1920 60 {}
+N 1920 60 1960 60 {}
+N 1660 0 1660 -150 {}
+N 1660 -150 1940 -150 {}
+N 1940 -150 1940 -60 {}
+N 1940 -60 1960 -60 {}
+N 2000 -30 2000 30 {}
+N 2000 -90 2000 -110 {}
+N 2000 90 2000 110 {}
+N 2120 -30 2120 0 {}
+N 2120 -90 2120 -110 {}
+N 2280 -20 2280 20 {}
+N 2240 -50 2220 -50 {}
+N 2220 -50 2220 50 {}
+N 2220 50 2240 50 {}
+N 2280 -80 2280 -100 {}
+N 2280 80 2280 100 {}
+N 2000 0 2220 0 {}
+N 2280 0 2340 0 {}
+N 2340 0 2340 -170 {}
+N 2340 -170 2060 -170 {}
+N 2060 -170 2060 -60 {}
+N 2060 -60 2080 -60 {}
+N 2340 0 2430 0 {}
+N 2490 0 2560 0 {}
+N 2560 0 2560 30 {}
+N 2560 90 2560 110 {}
+N 2720 -30 2720 10 {}
+N 2820 -30 2820 0 {}
+N 2820 0 2720 0 {}
+N 2720 70 2720 90 {}
+N 2680 -60 2660 -60 {}
+N 2660 -60 2660 40 {}
+N 2660 40 2680 40 {}
+N 2780 -60 2760 -60 {}
+N 2760 -60 2760 -120 {}
+N 2760 -120 2640 -120 {}
+N 2640 -120 2640 120 {}
+N 2640 120 2680 120 {}
+N 2720 -90 2720 -110 {}
+N 2820 -90 2820 -110 {}
+N 2720 150 2720 170 {}
+N 2560 0 2620 0 {}
+N 2620 0 2620 40 {}
+N 2620 40 2640 40 {}
+N 3000 -20 3000 20 {}
+N 2960 -50 2940 -50 {}
+N 2940 -50 2940 50 {}
+N 2940 50 2960 50 {}
+N 3000 -80 3000 -100 {}
+N 3000 80 3000 100 {}
+N 2820 0 2940 0 {}
+N 3000 0 3080 0 {}
+N 3420 -90 3420 -70 {}
+N 3420 -10 3420 30 {}
+N 3520 30 3520 0 {}
+N 3520 0 3420 0 {}
+N 3380 -120 3360 -120 {}
+N 3360 -120 3360 60 {}
+N 3360 60 3380 60 {}
+N 3480 60 3460 60 {}
+N 3460 60 3460 130 {}
+N 3460 130 3340 130 {}
+N 3340 130 3340 -40 {}
+N 3340 -40 3380 -40 {}
+N 3420 -150 3420 -170 {}
+N 3420 90 3420 110 {}
+N 3520 90 3520 110 {}
+N 3620 -20 3620 20 {}
+N 3580 -50 3560 -50 {}
+N 3560 -50 3560 50 {}
+N 3560 50 3580 50 {}
+N 3620 -80 3620 -100 {}
+N 3620 80 3620 100 {}
+N 3520 0 3560 0 {}
+N 3620 0 3680 0 {}
+N 3680 0 3680 240 {}
+N 3680 240 3320 240 {}
+N 3320 240 3320 100 {}
+N 3320 100 3340 100 {}
+N 3680 0 3780 0 {}
+N 3780 0 3780 30 {}
+N 3780 90 3780 110 {}
+N 3540 0 3540 500 {}
+N 3620 480 3620 520 {}
+N 3580 450 3560 450 {}
+N 3560 450 3560 550 {}
+N 3560 550 3580 550 {}
+N 3620 420 3620 400 {}
+N 3620 580 3620 600 {}
+N 3540 500 3560 500 {}
+N 3620 500 3860 500 {}
+N 3980 470 3980 510 {}
+N 4080 470 4080 500 {}
+N 4080 500 3980 500 {}
+N 3980 570 3980 590 {}
+N 3940 440 3920 440 {}
+N 3920 440 3920 540 {}
+N 3920 540 3940 540 {}
+N 4040 440 4020 440 {}
+N 4020 440 4020 380 {}
+N 4020 380 3900 380 {}
+N 3900 380 3900 620 {}
+N 3900 620 3940 620 {}
+N 3980 410 3980 390 {}
+N 4080 410 4080 390 {}
+N 3980 650 3980 670 {}
+N 3860 500 3920 500 {}
+N 4080 500 4200 500 {}
+N 3980 910 3980 930 {}
+N 3980 990 3980 1030 {}
+N 4080 1030 4080 1000 {}
+N 4080 1000 3980 1000 {}
+N 3940 960 3920 960 {}
+N 3920 960 3920 1060 {}
+N 3920 1060 3940 1060 {}
+N 4040 1060 4020 1060 {}
+N 4020 1060 4020 1130 {}
+N 4020 1130 3900 1130 {}
+N 3900 1130 3900 880 {}
+N 3900 880 3940 880 {}
+N 3980 850 3980 830 {}
+N 3980 1090 3980 1110 {}
+N 4080 1090 4080 1110 {}
+N 3860 500 3860 1000 {}
+N 3860 1000 3920 1000 {}
+N 4080 1000 4200 1000 {}
+N 3860 1000 3860 1500 {}
+N 3860 1500 3970 1500 {}
+N 4220 1410 4220 1430 {}
+N 4220 1490 4220 1530 {}
+N 4320 1530 4320 1500 {}
+N 4320 1500 4220 1500 {}
+N 4180 1460 4160 1460 {}
+N 4160 1460 4160 1560 {}
+N 4160 1560 4180 1560 {}
+N 4280 1560 4260 1560 {}
+N 4260 1560 4260 1630 {}
+N 4260 1630 4140 1630 {}
+N 4140 1630 4140 1380 {}
+N 4140 1380 4180 1380 {}
+N 4220 1350 4220 1330 {}
+N 4220 1590 4220 1610 {}
+N 4320 1590 4320 1610 {}
+N 4030 1500 4160 1500 {}
+N 4320 1500 4440 1500 {}
+N 4820 -170 4820 -140 {}
+N 4820 -80 4820 -50 {}
+N 4820 -230 4820 -250 {}
+N 4820 10 4820 40 {}
+N 4820 100 4820 130 {}
+N 4820 130 4720 130 {}
+N 4720 130 4720 160 {}
+N 4820 130 4880 130 {}
+N 4880 130 4880 160 {}
+N 4680 190 4620 190 {}
+N 4720 220 4720 290 {}
+N 4880 220 4880 290 {}
+N 4760 320 4840 320 {}
+N 4880 250 4800 250 {}
+N 4800 250 4800 320 {}
+N 4880 350 4880 370 {}
+N 4720 350 4720 370 {}
+N 4720 250 4580 250 {}
+N 4580 250 4580 290 {}
+N 4580 350 4580 370 {}
+N 4920 190 4960 190 {}
+N 4960 190 4960 100 {}
+N 4960 100 5140 100 {}
+N 5140 30 5140 150 {}
+N 5140 210 5140 240 {}
+N 5140 -30 5140 -60 {}
+N 5140 60 5240 60 {}
+N 5240 60 5240 70 {}
+N 5240 130 5240 150 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 190 0 0 {name=MPSLOW l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 290 0 0 {name=MNSLOW l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 140 1 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 170 340 3 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 170 190 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 170 290 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNSETA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 140 0 0 {name=MNSETB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {iopin.sym} -60 60 0 1 {name=l5 lab=CLK}
+C {lab_wire.sym} 240 240 1 0 {name=l6 lab=clk_late_b}
+C {lab_pin.sym} 420 190 3 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 60 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 420 140 0 1 {name=l9 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPLATCH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=MPEND l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=MNHOLDA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 0 {name=MNHOLDB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 480 0 1 0 {name=l10 lab=run_b}
+C {lab_pin.sym} 420 -110 1 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 420 -60 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} 580 -110 1 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 580 -60 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 580 190 3 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 580 60 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 580 140 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 380 -60 0 0 {name=l18 lab=run}
+C {lab_pin.sym} 540 -60 0 0 {name=l19 lab=line_end}
+C {lab_pin.sym} 540 60 0 0 {name=l20 lab=run}
+C {lab_pin.sym} 540 140 0 0 {name=l21 lab=line_end}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -50 0 0 {name=MPRUN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 50 0 0 {name=MNRUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -100 1 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 740 100 3 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 740 -50 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 740 50 0 1 {name=l25 lab=VSS}
+C {lab_wire.sym} 820 0 1 0 {name=l26 lab=run}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -50 0 0 {name=MPLINE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 50 0 0 {name=MNLINE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -100 1 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 980 100 3 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 980 -50 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 980 50 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1120 0 3 0 {name=RLINE w=0.5e-6 l=578e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1040 0 3 0 {name=l31 lab=line}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 -60 0 0 {name=MPRESET l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 0 0 1 {name=l32 lab=line_end}
+C {lab_pin.sym} 1210 -60 0 0 {name=l33 lab=run}
+C {lab_pin.sym} 1250 -110 1 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 1250 -60 0 1 {name=l35 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -60 0 0 {name=MPWRITEA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 0 0 {name=MPWRITEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 40 0 0 {name=MNWRITEA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MNWRITEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -110 1 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 1520 -60 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1620 -110 1 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 1620 -60 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 1520 170 3 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 1520 40 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 1520 120 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 1460 -60 0 0 {name=l43 lab=run}
+C {iopin.sym} 1380 40 0 1 {name=l44 lab=WEN}
+C {sg13g2_pr/rppd.sym} 1740 0 3 0 {name=RSTART w=0.5e-6 l=85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1660 0 3 0 {name=l45 lab=write_gate}
+C {sg13g2_pr/cap_cmim.sym} 1840 60 0 0 {name=CSTART model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 1800 0 3 0 {name=l46 lab=write_start}
+C {lab_pin.sym} 1840 110 3 0 {name=l47 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -60 0 0 {name=MPSTART l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 60 0 0 {name=MNSTART l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -110 1 0 {name=l48 lab=VDD}
+C {lab_pin.sym} 2000 110 3 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 2000 -60 0 1 {name=l50 lab=VDD}
+C {lab_pin.sym} 2000 60 0 1 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -60 0 0 {name=MPSNAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -110 1 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 2120 -60 0 1 {name=l53 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -50 0 0 {name=MPWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 50 0 0 {name=MNWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -100 1 0 {name=l54 lab=VDD}
+C {lab_pin.sym} 2280 100 3 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 2280 -50 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 2280 50 0 1 {name=l57 lab=VSS}
+C {lab_wire.sym} 2160 0 3 0 {name=l58 lab=write_on}
+C {sg13g2_pr/rppd.sym} 2460 0 3 0 {name=RSTOP w=0.5e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 2400 0 3 0 {name=l59 lab=write_on_b}
+C {sg13g2_pr/cap_cmim.sym} 2560 60 0 0 {name=CSTOP model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 110 3 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -60 0 0 {name=MPWLPGA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -60 0 0 {name=MPWLPGB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 40 0 0 {name=MNWLPGA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 120 0 0 {name=MNWLPGB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -110 1 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 2720 -60 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 2820 -110 1 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 2820 -60 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 2720 170 3 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 2720 40 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 2720 120 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 2660 -60 0 0 {name=l68 lab=write_on}
+C {lab_wire.sym} 2600 0 3 0 {name=l69 lab=write_stop}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -50 0 0 {name=MPWLP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 50 0 0 {name=MNWLP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3000 -100 1 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 3000 100 3 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 3000 -50 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} 3000 50 0 1 {name=l73 lab=VSS}
+C {lab_wire.sym} 2880 0 3 0 {name=l74 lab=wlp_n}
+C {iopin.sym} 3080 0 0 0 {name=l75 lab=WLP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -120 0 0 {name=MPARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -40 0 0 {name=MPARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 60 0 0 {name=MNARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 60 0 0 {name=MNARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -170 1 0 {name=l76 lab=VDD}
+C {lab_pin.sym} 3420 110 3 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 3420 60 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 3520 110 3 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 3520 60 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 3420 -120 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 3420 -40 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} 3360 -120 0 0 {name=l83 lab=run}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -50 0 0 {name=MPKEEP l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 50 0 0 {name=MNKEEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -100 1 0 {name=l84 lab=VDD}
+C {lab_pin.sym} 3620 100 3 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 3620 -50 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 3620 50 0 1 {name=l87 lab=VSS}
+C {lab_wire.sym} 3680 120 0 1 {name=l88 lab=arm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 60 0 0 {name=MNCLEAR l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3740 60 0 0 {name=l89 lab=det_out}
+C {lab_pin.sym} 3780 110 3 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 3780 60 0 1 {name=l91 lab=VSS}
+C {lab_wire.sym} 3540 300 0 0 {name=l92 lab=arm_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 450 0 0 {name=MPRSTL l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 550 0 0 {name=MNRSTL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 400 1 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 3620 600 3 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 3620 450 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 3620 550 0 1 {name=l96 lab=VSS}
+C {iopin.sym} 3860 500 3 0 {name=l97 lab=RSTL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 440 0 0 {name=MPCSFA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4060 440 0 0 {name=MPCSFB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 540 0 0 {name=MNCSFA l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 620 0 0 {name=MNCSFB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 390 1 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 3980 440 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 4080 390 1 0 {name=l100 lab=VDD}
+C {lab_pin.sym} 4080 440 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 3980 670 3 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 3980 540 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 3980 620 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 3900 380 0 0 {name=l105 lab=run}
+C {iopin.sym} 4200 500 0 0 {name=l106 lab=CSF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 880 0 0 {name=MPSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 960 0 0 {name=MPSHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 1060 0 0 {name=MNSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4060 1060 0 0 {name=MNSHB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 830 1 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 3980 1110 3 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 3980 1060 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 4080 1110 3 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 4080 1060 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 3980 880 0 1 {name=l112 lab=VDD}
+C {lab_pin.sym} 3980 960 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 3900 1060 0 0 {name=l114 lab=run}
+C {iopin.sym} 4200 1000 0 0 {name=l115 lab=SH}
+C {sg13g2_pr/rppd.sym} 4000 1500 3 0 {name=RSHARE w=0.5e-6 l=270e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1380 0 0 {name=MPCMPA l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1460 0 0 {name=MPCMPB l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1560 0 0 {name=MNCMPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1560 0 0 {name=MNCMPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1330 1 0 {name=l116 lab=VDD}
+C {lab_pin.sym} 4220 1610 3 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 4220 1560 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 4320 1610 3 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 4320 1560 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} 4220 1380 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 4220 1460 0 1 {name=l122 lab=VDD}
+C {lab_wire.sym} 4080 1500 3 0 {name=l123 lab=share_end}
+C {lab_pin.sym} 4140 1560 0 0 {name=l124 lab=run}
+C {iopin.sym} 4440 1500 0 0 {name=l125 lab=CMPCLK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -200 0 0 {name=MPDETRUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -110 0 0 {name=MPDETARM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -20 0 0 {name=MPDETCS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -250 1 0 {name=l126 lab=VDD}
+C {lab_pin.sym} 4820 -200 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 4820 -110 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 4820 -20 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 4780 -200 0 0 {name=l130 lab=run}
+C {lab_pin.sym} 4780 -110 0 0 {name=l131 lab=arm_b}
+C {lab_pin.sym} 4780 -20 0 0 {name=l132 lab=CS}
+C {sg13g2_pr/rppd.sym} 4820 70 0 0 {name=RTAIL w=0.5e-6 l=55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 190 0 0 {name=MPPAIRA l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 190 0 1 {name=MPPAIRB l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 4820 120 0 1 {name=l133 lab=det_tail}
+C {lab_pin.sym} 4720 190 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 4880 190 0 0 {name=l135 lab=VDD}
+C {iopin.sym} 4620 190 0 1 {name=l136 lab=CS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 320 0 1 {name=MNMIRB l=1.0u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4860 320 0 0 {name=MNMIRA l=1.0u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 4840 250 1 0 {name=l137 lab=det_mirror}
+C {lab_pin.sym} 4880 370 3 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 4720 370 3 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 4720 320 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 4880 320 0 1 {name=l141 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4560 320 0 0 {name=MNIDLE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 4650 250 1 0 {name=l142 lab=det_out}
+C {lab_pin.sym} 4540 320 0 0 {name=l143 lab=run}
+C {lab_pin.sym} 4580 370 3 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 4580 320 0 1 {name=l145 lab=VSS}
+C {lab_wire.sym} 5060 100 1 0 {name=l146 lab=det_ref}
+C {sg13g2_pr/cap_cmim.sym} 5140 0 0 0 {name=CKICK model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5140 180 0 0 {name=CKEEP model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5140 240 3 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 5140 -60 1 0 {name=l148 lab=line}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5260 100 0 1 {name=MNREF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5280 100 0 1 {name=l149 lab=run}
+C {lab_pin.sym} 5240 150 3 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 5240 100 0 0 {name=l151 lab=VSS}
+C {iopin.sym} -60 -300 0 1 {name=l152 lab=VDD}
+C {iopin.sym} -60 -270 0 1 {name=l153 lab=VSS}

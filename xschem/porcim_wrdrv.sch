@@ -4,106 +4,133 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/leaves.py} -400 -660 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=DIN}
-C {iopin.sym} -400 -580 0 0 {name=p2 lab=WEN}
-C {iopin.sym} -400 -560 0 0 {name=p3 lab=BL}
-C {iopin.sym} -400 -540 0 0 {name=p4 lab=BLB}
-C {iopin.sym} -400 -520 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNDINB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=p7 lab=din_b}
-C {lab_pin.sym} -20 0 0 0 {name=p8 lab=DIN}
-C {lab_pin.sym} 20 30 0 0 {name=p9 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=p10 lab=VSS}
-T {input inverter, minimum} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPDINB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=p11 lab=din_b}
-C {lab_pin.sym} -20 200 0 0 {name=p12 lab=DIN}
-C {lab_pin.sym} 20 170 0 0 {name=p13 lab=VDD}
-C {lab_pin.sym} 20 200 0 0 {name=p14 lab=VDD}
-T {input inverter, minimum} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNWENB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=p15 lab=wen_b}
-C {lab_pin.sym} -20 400 0 0 {name=p16 lab=WEN}
-C {lab_pin.sym} 20 430 0 0 {name=p17 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=p18 lab=VSS}
-T {input inverter, minimum} 50 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPWENB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=p19 lab=wen_b}
-C {lab_pin.sym} -20 600 0 0 {name=p20 lab=WEN}
-C {lab_pin.sym} 20 570 0 0 {name=p21 lab=VDD}
-C {lab_pin.sym} 20 600 0 0 {name=p22 lab=VDD}
-T {input inverter, minimum} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNBLLOWA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=p23 lab=bl_low}
-C {lab_pin.sym} -20 800 0 0 {name=p24 lab=wen_b}
-C {lab_pin.sym} 20 830 0 0 {name=p25 lab=VSS}
-C {lab_pin.sym} 20 800 0 0 {name=p26 lab=VSS}
-T {drives the 8 um bitline inverter} 50 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNBLLOWB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=p27 lab=bl_low}
-C {lab_pin.sym} -20 1000 0 0 {name=p28 lab=DIN}
-C {lab_pin.sym} 20 1030 0 0 {name=p29 lab=VSS}
-C {lab_pin.sym} 20 1000 0 0 {name=p30 lab=VSS}
-T {drives the 8 um bitline inverter} 50 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPBLLOWA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=p31 lab=bllow_stack}
-C {lab_pin.sym} -20 1200 0 0 {name=p32 lab=wen_b}
-C {lab_pin.sym} 20 1170 0 0 {name=p33 lab=VDD}
-C {lab_pin.sym} 20 1200 0 0 {name=p34 lab=VDD}
-T {drives the 8 um bitline inverter} 50 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPBLLOWB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 0 {name=p35 lab=bl_low}
-C {lab_pin.sym} -20 1400 0 0 {name=p36 lab=DIN}
-C {lab_pin.sym} 20 1370 0 0 {name=p37 lab=bllow_stack}
-C {lab_pin.sym} 20 1400 0 0 {name=p38 lab=VDD}
-T {drives the 8 um bitline inverter} 50 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNBLBLOWA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=p39 lab=blb_low}
-C {lab_pin.sym} 380 0 0 0 {name=p40 lab=wen_b}
-C {lab_pin.sym} 420 30 0 0 {name=p41 lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=p42 lab=VSS}
-T {drives the 8 um bitline inverter} 450 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNBLBLOWB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=p43 lab=blb_low}
-C {lab_pin.sym} 380 200 0 0 {name=p44 lab=din_b}
-C {lab_pin.sym} 420 230 0 0 {name=p45 lab=VSS}
-C {lab_pin.sym} 420 200 0 0 {name=p46 lab=VSS}
-T {drives the 8 um bitline inverter} 450 180 0 0 0.2 0.2 {}
+T {input inverter, minimum} -100 170 0 0 0.2 0.2 {}
+T {input inverter, minimum} -100 440 0 0 0.2 0.2 {}
+T {drives the 8 um bitline inverter} 570 -150 0 0 0.2 0.2 {}
+T {drives the 8 um bitline inverter} 570 370 0 0 0.2 0.2 {}
+T {sinks 16 cells at once in test mode} 740 -80 0 0 0.2 0.2 {}
+T {sinks 16 cells at once in test mode} 740 440 0 0 0.2 0.2 {}
+N 120 230 120 270 {}
+N 80 200 60 200 {}
+N 60 200 60 300 {}
+N 60 300 80 300 {}
+N 120 170 120 150 {}
+N 120 330 120 350 {}
+N 120 500 120 540 {}
+N 80 470 60 470 {}
+N 60 470 60 570 {}
+N 60 570 80 570 {}
+N 120 440 120 420 {}
+N 120 600 120 620 {}
+N -200 250 60 250 {}
+N -200 0 340 0 {}
+N -100 0 -100 520 {}
+N -100 520 60 520 {}
+N 420 -90 420 -70 {}
+N 420 -10 420 30 {}
+N 520 30 520 0 {}
+N 520 0 420 0 {}
+N 380 -120 360 -120 {}
+N 360 -120 360 60 {}
+N 360 60 380 60 {}
+N 480 60 460 60 {}
+N 460 60 460 130 {}
+N 460 130 340 130 {}
+N 340 130 340 -40 {}
+N 340 -40 380 -40 {}
+N 420 -150 420 -170 {}
+N 420 90 420 110 {}
+N 520 90 520 110 {}
+N 420 430 420 450 {}
+N 420 510 420 550 {}
+N 520 550 520 520 {}
+N 520 520 420 520 {}
+N 380 400 360 400 {}
+N 360 400 360 580 {}
+N 360 580 380 580 {}
+N 480 580 460 580 {}
+N 460 580 460 650 {}
+N 460 650 340 650 {}
+N 340 650 340 480 {}
+N 340 480 380 480 {}
+N 420 370 420 350 {}
+N 420 610 420 630 {}
+N 520 610 520 630 {}
+N 120 250 250 250 {}
+N 250 250 250 30 {}
+N 250 30 360 30 {}
+N 250 250 250 550 {}
+N 250 550 360 550 {}
+N 120 520 340 520 {}
+N 720 -20 720 20 {}
+N 680 -50 660 -50 {}
+N 660 -50 660 50 {}
+N 660 50 680 50 {}
+N 720 -80 720 -100 {}
+N 720 80 720 100 {}
+N 720 500 720 540 {}
+N 680 470 660 470 {}
+N 660 470 660 570 {}
+N 660 570 680 570 {}
+N 720 440 720 420 {}
+N 720 600 720 620 {}
+N 420 0 660 0 {}
+N 420 520 660 520 {}
+N 720 0 900 0 {}
+N 720 520 900 520 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=MPWENB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MNWENB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 150 1 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 120 350 3 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 120 200 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 120 300 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 470 0 0 {name=MPDINB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 570 0 0 {name=MNDINB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 420 1 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 120 620 3 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 120 470 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 120 570 0 1 {name=l8 lab=VSS}
+C {iopin.sym} -200 250 0 1 {name=l9 lab=WEN}
+C {iopin.sym} -200 0 0 1 {name=l10 lab=DIN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=MPBLLOWA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -40 0 0 {name=MPBLLOWB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNBLLOWA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MNBLLOWB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -170 1 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 420 110 3 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 420 60 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 520 110 3 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 520 60 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 420 -120 0 1 {name=l16 lab=VDD}
+C {lab_pin.sym} 420 -40 0 1 {name=l17 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPBLBLOWA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 430 0 0 {name=p47 lab=blblow_stack}
-C {lab_pin.sym} 380 400 0 0 {name=p48 lab=wen_b}
-C {lab_pin.sym} 420 370 0 0 {name=p49 lab=VDD}
-C {lab_pin.sym} 420 400 0 0 {name=p50 lab=VDD}
-T {drives the 8 um bitline inverter} 450 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPBLBLOWB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=p51 lab=blb_low}
-C {lab_pin.sym} 380 600 0 0 {name=p52 lab=din_b}
-C {lab_pin.sym} 420 570 0 0 {name=p53 lab=blblow_stack}
-C {lab_pin.sym} 420 600 0 0 {name=p54 lab=VDD}
-T {drives the 8 um bitline inverter} 450 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MNBL l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 770 0 0 {name=p55 lab=BL}
-C {lab_pin.sym} 380 800 0 0 {name=p56 lab=bl_low}
-C {lab_pin.sym} 420 830 0 0 {name=p57 lab=VSS}
-C {lab_pin.sym} 420 800 0 0 {name=p58 lab=VSS}
-T {sinks 16 cells at once in test mode} 450 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MPBL l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1030 0 0 {name=p59 lab=BL}
-C {lab_pin.sym} 380 1000 0 0 {name=p60 lab=bl_low}
-C {lab_pin.sym} 420 970 0 0 {name=p61 lab=VDD}
-C {lab_pin.sym} 420 1000 0 0 {name=p62 lab=VDD}
-T {sinks 16 cells at once in test mode} 450 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNBLB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=p63 lab=BLB}
-C {lab_pin.sym} 380 1200 0 0 {name=p64 lab=blb_low}
-C {lab_pin.sym} 420 1230 0 0 {name=p65 lab=VSS}
-C {lab_pin.sym} 420 1200 0 0 {name=p66 lab=VSS}
-T {sinks 16 cells at once in test mode} 450 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPBLB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1430 0 0 {name=p67 lab=BLB}
-C {lab_pin.sym} 380 1400 0 0 {name=p68 lab=blb_low}
-C {lab_pin.sym} 420 1370 0 0 {name=p69 lab=VDD}
-C {lab_pin.sym} 420 1400 0 0 {name=p70 lab=VDD}
-T {sinks 16 cells at once in test mode} 450 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MPBLBLOWB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 580 0 0 {name=MNBLBLOWA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 580 0 0 {name=MNBLBLOWB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 350 1 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 420 630 3 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 420 580 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 520 630 3 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 520 580 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 420 400 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 420 480 0 1 {name=l24 lab=VDD}
+C {lab_wire.sym} 250 140 0 0 {name=l25 lab=wen_b}
+C {lab_wire.sym} 200 520 0 0 {name=l26 lab=din_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -50 0 0 {name=MPBL l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 50 0 0 {name=MNBL l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -100 1 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 720 100 3 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 720 -50 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 720 50 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 470 0 0 {name=MPBLB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 570 0 0 {name=MNBLB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 420 1 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 720 620 3 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 720 470 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 720 570 0 1 {name=l34 lab=VSS}
+C {lab_wire.sym} 560 0 0 0 {name=l35 lab=bl_low}
+C {lab_wire.sym} 560 520 0 0 {name=l36 lab=blb_low}
+C {iopin.sym} 900 0 0 0 {name=l37 lab=BL}
+C {iopin.sym} 900 520 0 0 {name=l38 lab=BLB}
+C {iopin.sym} -200 -200 0 1 {name=l39 lab=VDD}
+C {iopin.sym} -200 -170 0 1 {name=l40 lab=VSS}
