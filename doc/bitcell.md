@@ -8,6 +8,8 @@ The row driver buffers A twice. The buffered level drives the gate of the long-c
 
 The write driver drives BL = DIN and BLB = not DIN while WEN = 1. With WEN = 0 both NOR outputs are low, so both bitlines are held at VDD by the output inverters, and a WL pulse can never disturb a cell. Each bitline inverter is sized for the test mode, in which all sixteen rows are written in one WL pulse.
 
+The three schematics (xschem/porcim_bitcell.sch, porcim_rowdrv.sch and porcim_wrdrv.sch) are drawn with wires, each with a symbol. The bitcell is drawn as a cell, with the cross-coupled inverters in the middle, the access devices at the sides and the read port beside them.
+
 | block | port | function |
 |---|---|---|
 | bitcell | WL | access gates, active high |

@@ -2,7 +2,7 @@
 
 ## Design
 
-Each compute cell holds one unit capacitor C_u. The compute switch MC copies the row's level D onto the top plate T while CS is high, and the share switch MS later merges T onto the column line CL. The array contains sixteen cells at one pitch, an end dummy on each side and the line reset switch. The dummies see CS and CL like every unit, with D and SH at VSS, so the outer units have the same surroundings as the inner ones. The bodies of every NMOS are at VSS.
+Each compute cell holds one unit capacitor C_u. The compute switch MC copies the row's level D onto the top plate T while CS is high, and the share switch MS later merges T onto the column line CL. The array contains sixteen cells at one pitch, an end dummy on each side and the line reset switch. The dummies see CS and CL like every unit, with D and SH at VSS, so the outer units have the same surroundings as the inner ones. The bodies of every NMOS are at VSS. The cell is a drawn schematic with a symbol (xschem/porcim_ccell.sch and .sym).
 
 | port | direction | function |
 |---|---|---|

@@ -2,8 +2,8 @@
 
 ## Design
 
-`netlist/porcim_column.spice` joins the leaves into the analog IP. It is typed out by
-`netlist/porcim_column.py` and includes the compute array, `netlist/porcim_carray.spice`. The
+`netlist/porcim_column.spice` joins the leaves into the analog IP. It is written by hand and
+includes the compute array, `netlist/porcim_carray.spice`. The
 reference pin VREF is the on-chip node vref_i. It feeds the sixteen row drivers and the threshold
 string, and carries no decoupling beyond its wiring, because a capacitor behind the bench's
 1 kOhm source slows the units' charging more than it holds the node (design review M3).

@@ -4,6 +4,8 @@
 
 The threshold DAC is a string of 64 equal rppd units from vref_i to VSS, so tap k sits at k/64 of vref_i and tap 0 is VSS itself. Because the string hangs on vref_i, the drop across the bench's 1 kOhm source moves the taps and the line levels together. A two-level mux of NMOS switches with 0.5 um channels passes the selected tap to VTH. The first level connects tap 8g + i to group bus g when sel i is high, so every bus carries one tap at all times and none floats. The second level connects bus g to the replica's units node, and so to VTH, when grp g is high. Two 3-to-8 decoders (NAND3 and inverter) turn TH2..TH0 into sel7..sel0 and TH5..TH3 into grp7..grp0.
 
+The schematic (xschem/porcim_dac.sch) is drawn with every repeated part as one arrayed instance: the string R[63:0] between the buses vref,tap[63:1] and tap[63:1],VSS, the first level MA[63:0], the second level MB[7:0], the replica units C[13:0] and share switches MS[15:0], and each decoder once per gate type with eight-wide instances. xschem netlists every element of an array as a device of its own (XR[0] to XR[63], and so on).
+
 VTH carries a replica of the column line, so that the comparator's kick-back charge sees the same impedance on both inputs and stays common mode. On the line only the wiring and junctions are fast, and the sixteen unit capacitors sit behind their share switches. VTH therefore carries the same fast parts (a 32 fF cap_cmim for the line wiring, two off share switches for the end dummies and an off copy of the line reset switch), and reaches a units node through sixteen copies of the share switch. The units node carries fourteen cap_cmim units, which with the junctions of the eight second-level switches match the line's sixteen units and their switch junctions. The mux drives the units node, not VTH, so that the string's resistance bleeds only the slow part of the kick. The share switch gates hang on a copy of the sequencer's SH output (a p 2 um pull-up with its gate at VSS) and a 22 fF cap_cmim for the SH wiring, because the line's share switches are driven through about 1.2 kOhm, which moved the comparator's trip point at ff by about 2 mV against a stiff gate.
 
 | port | direction | function |
@@ -18,12 +20,12 @@ VTH carries a replica of the column line, so that the comparator's kick-back cha
 
 | device | size | reason |
 |---|---|---|
-| R0..R63 | rppd w 4 um, l 1 um (82 ohm) | 5.27 kOhm in all sets 0.67 pJ a cycle and the settling time constant |
-| MA0..MA63 | w 4 um, l 0.5 um | passes 0.45 V at ss and sf, narrow to keep junction capacitance off the taps |
-| MB0..MB7 | w 8 um, l 0.5 um | passes 0.45 V, wider because only eight junctions load the units node |
-| C0..C13 | cap_cmim 4 um by 4 um | with the MB junctions, replica of the 16 line units |
-| MS0..MS15 | w 0.3 um, l 0.5 um, gate on the share node | the line's share switches, on |
-| MD0, MD1 | w 0.3 um, l 0.5 um, gate at VSS | the end dummies' share switches, off |
+| R[63:0] | rppd w 4 um, l 1 um (82 ohm) | 5.27 kOhm in all sets 0.67 pJ a cycle and the settling time constant |
+| MA[63:0] | w 4 um, l 0.5 um | passes 0.45 V at ss and sf, narrow to keep junction capacitance off the taps |
+| MB[7:0] | w 8 um, l 0.5 um | passes 0.45 V, wider because only eight junctions load the units node |
+| C[13:0] | cap_cmim 4 um by 4 um | with the MB junctions, replica of the 16 line units |
+| MS[15:0] | w 0.3 um, l 0.5 um, gate on the share node | the line's share switches, on |
+| MD[1:0] | w 0.3 um, l 0.5 um, gate at VSS | the end dummies' share switches, off |
 | MRS | w 2 um, l 0.13 um, gate at VSS | the line reset switch, off |
 | CW | cap_cmim 4.5 um by 4.5 um (32 fF) | the line's wiring |
 | MPS | p w 2 um, l 0.13 um, gate at VSS | the sequencer's SH pull-up, on |

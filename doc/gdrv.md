@@ -6,6 +6,8 @@ The gate driver sets the rate at which CS falls, so that most of the compute swi
 
 When CSF rises, a mirrored current discharges CS at a controlled rate. The current is set by an rppd resistor from VDD into a diode-connected NMOS. The resistor only conducts while CS is high (MBE), and MDS opens at the CSF rise, so the mirror gate is sampled on its own gate capacitance and the bias draws no current during the share. A replica of the ramp (a 1/20 mirror into a small cap_cmim) times the hold: when it has run down, a NOR of the replica and the inverted CSF turns on MH, which holds CS firmly low for the share. When CSF falls, the hold is released at once and a wide PMOS pulls CS to VDD.
 
+The schematic (xschem/porcim_gdrv.sch) is drawn with wires and a symbol, from the input buffer on the left through the bias leg and the ramp to the hold timer and its NOR.
+
 | port | direction | function |
 |---|---|---|
 | CSF | in | 1 commands the controlled fall of CS, 0 the fast rise |

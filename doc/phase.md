@@ -11,6 +11,8 @@ RSTL is the arm latch, set when run rises and cleared by the CS-low detector. CS
 
 The CS-low detector is a PMOS pair with a tail resistor and an NMOS mirror. It draws current only while the arm latch is set, run is low and CS is below VDD less a PMOS threshold, that is during the last part of the ramp. Its reference is a kick: the compute timer's driver rises at the run fall and couples through a 2.2 x 2.2 um cap_cmim into a 12 x 12 um one, about 42 mV at tt, so the detector needs no bias and no divider current.
 
+The schematic (xschem/porcim_phase.sch) is drawn with wires and a symbol, its stages placed left to right: clock latch, run latch and line timer, write timers, arm latch with the outputs, share timer and CS-low detector.
+
 | port | function |
 |---|---|
 | CLK | cycle start on the rise, the fall is not used |
