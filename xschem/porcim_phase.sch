@@ -12,16 +12,16 @@ T {long l: trips low on the slow line end} 600 -170 0 0 0.2 0.2 {}
 T {holds the run} 620 180 0 0 0.2 0.2 {}
 T {drives most of the block} 760 -80 0 0 0.2 0.2 {}
 T {on resistance well below the line, slow recharge} 840 -160 0 0 0.2 0.2 {}
-T {csf rise 7.3 ns after the wlp fall at ss} 1060 -60 0 0 0.2 0.2 {}
+T {csf rise 7.3 ns after the wlp fall at ss, 16 segments of 36.125 um} 1060 200 0 0 0.2 0.2 {}
 T {resets the line end between runs} 1170 -170 0 0 0.2 0.2 {}
 T {small} 1670 -90 0 0 0.2 0.2 {}
-T {wlp rise 1.25 ns after the clk rise at ff} 1680 -60 0 0 0.2 0.2 {}
+T {wlp rise 1.25 ns after the clk rise at ff, 2 segments of 42.5 um} 1680 200 0 0 0.2 0.2 {}
 T {wlp start timer} 1820 140 0 0 0.2 0.2 {}
 T {weak, trips low on the slow ramp} 1920 -190 0 0 0.2 0.2 {}
 T {start slicer} 1940 150 0 0 0.2 0.2 {}
 T {feedback, one clean edge from the slow ramp} 2140 -190 0 0 0.2 0.2 {}
 T {small} 2300 -80 0 0 0.2 0.2 {}
-T {wlp width, about 1.6 ns at ss} 2400 -60 0 0 0.2 0.2 {}
+T {wlp width, about 1.6 ns at ss, 3 segments of 30 um} 2400 200 0 0 0.2 0.2 {}
 T {wlp width timer} 2540 140 0 0 0.2 0.2 {}
 T {drives the wlp buffer} 2870 -90 0 0 0.2 0.2 {}
 T {wlp drives 16 row drivers} 3020 -80 0 0 0.2 0.2 {}
@@ -38,7 +38,7 @@ T {sh drives 40 ff} 4130 850 0 0 0.2 0.2 {}
 T {sh drives 40 ff} 4050 930 0 0 0.2 0.2 {}
 T {sh drives 40 ff} 4130 1100 0 0 0.2 0.2 {}
 T {fast sh fall at the clk rise} 4150 1120 0 0 0.2 0.2 {}
-T {cmpclk 1.6 ns after the sh rise at ff} 3940 1440 0 0 0.2 0.2 {}
+T {cmpclk 1.6 ns after the sh rise at ff, 8 segments of 33.75 um} 3940 1700 0 0 0.2 0.2 {}
 T {cmpclk drives 20 ff} 4370 1350 0 0 0.2 0.2 {}
 T {cmpclk drives 20 ff} 4290 1430 0 0 0.2 0.2 {}
 T {holds cmpclk low while rstl is high} 4370 1600 0 0 0.2 0.2 {}
@@ -92,6 +92,8 @@ N 920 50 940 50 {}
 N 980 -80 980 -100 {}
 N 980 80 980 100 {}
 N 880 0 920 0 {}
+N 1090 150 1090 110 {bus=true}
+N 1150 150 1150 110 {bus=true}
 N 980 0 1090 0 {}
 N 1150 0 1250 0 {}
 N 1250 0 1250 -30 {}
@@ -113,6 +115,8 @@ N 1520 -90 1520 -110 {}
 N 1620 -90 1620 -110 {}
 N 1520 150 1520 170 {}
 N 1380 40 1440 40 {}
+N 1710 150 1710 110 {bus=true}
+N 1770 150 1770 110 {bus=true}
 N 1620 0 1710 0 {}
 N 1770 0 1840 0 {}
 N 1840 0 1840 30 {}
@@ -141,6 +145,8 @@ N 2340 0 2340 -170 {}
 N 2340 -170 2060 -170 {}
 N 2060 -170 2060 -60 {}
 N 2060 -60 2080 -60 {}
+N 2430 150 2430 110 {bus=true}
+N 2490 150 2490 110 {bus=true}
 N 2340 0 2430 0 {}
 N 2490 0 2560 0 {}
 N 2560 0 2560 30 {}
@@ -245,6 +251,8 @@ N 4080 1090 4080 1110 {}
 N 3860 500 3860 1000 {}
 N 3860 1000 3920 1000 {}
 N 4080 1000 4200 1000 {}
+N 3970 1650 3970 1610 {bus=true}
+N 4030 1650 4030 1610 {bus=true}
 N 3860 1000 3860 1500 {}
 N 3860 1500 3970 1500 {}
 N 4220 1410 4220 1430 {}
@@ -335,181 +343,197 @@ C {lab_pin.sym} 980 -100 1 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 980 100 3 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 980 -50 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 980 50 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1120 0 3 0 {name=RLINE w=0.5e-6 l=578e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1040 0 3 0 {name=l31 lab=line}
+C {sg13g2_pr/rppd.sym} 1120 150 3 0 {name=RLINE[15:0] w=0.5e-6 l=36.125e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1090 110 1 0 {name=l31 lab=line,rline_seg[14:0]}
+C {lab_pin.sym} 1150 110 1 0 {name=l32 lab=rline_seg[14:0],line_end}
+C {lab_pin.sym} 1090 0 1 0 {name=l33 lab=line}
+C {lab_pin.sym} 1150 0 1 0 {name=l34 lab=line_end}
+C {lab_wire.sym} 1040 0 3 0 {name=l35 lab=line}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1230 -60 0 0 {name=MPRESET l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 0 0 1 {name=l32 lab=line_end}
-C {lab_pin.sym} 1210 -60 0 0 {name=l33 lab=run}
-C {lab_pin.sym} 1250 -110 1 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 1250 -60 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1320 0 0 1 {name=l36 lab=line_end}
+C {lab_pin.sym} 1210 -60 0 0 {name=l37 lab=run}
+C {lab_pin.sym} 1250 -110 1 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 1250 -60 0 1 {name=l39 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -60 0 0 {name=MPWRITEA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 0 0 {name=MPWRITEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 40 0 0 {name=MNWRITEA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MNWRITEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -110 1 0 {name=l36 lab=VDD}
-C {lab_pin.sym} 1520 -60 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1620 -110 1 0 {name=l38 lab=VDD}
-C {lab_pin.sym} 1620 -60 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 1520 170 3 0 {name=l40 lab=VSS}
-C {lab_pin.sym} 1520 40 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 1520 120 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 1460 -60 0 0 {name=l43 lab=run}
-C {iopin.sym} 1380 40 0 1 {name=l44 lab=WEN}
-C {sg13g2_pr/rppd.sym} 1740 0 3 0 {name=RSTART w=0.5e-6 l=85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 1660 0 3 0 {name=l45 lab=write_gate}
+C {lab_pin.sym} 1520 -110 1 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 1520 -60 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 1620 -110 1 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 1620 -60 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 1520 170 3 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 1520 40 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1520 120 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 1460 -60 0 0 {name=l47 lab=run}
+C {iopin.sym} 1380 40 0 1 {name=l48 lab=WEN}
+C {sg13g2_pr/rppd.sym} 1740 150 3 0 {name=RSTART[1:0] w=0.5e-6 l=42.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1710 110 1 0 {name=l49 lab=write_gate,rstart_seg[0:0]}
+C {lab_pin.sym} 1770 110 1 0 {name=l50 lab=rstart_seg[0:0],write_start}
+C {lab_pin.sym} 1710 0 1 0 {name=l51 lab=write_gate}
+C {lab_pin.sym} 1770 0 1 0 {name=l52 lab=write_start}
+C {lab_wire.sym} 1660 0 3 0 {name=l53 lab=write_gate}
 C {sg13g2_pr/cap_cmim.sym} 1840 60 0 0 {name=CSTART model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_wire.sym} 1800 0 3 0 {name=l46 lab=write_start}
-C {lab_pin.sym} 1840 110 3 0 {name=l47 lab=VSS}
+C {lab_wire.sym} 1800 0 3 0 {name=l54 lab=write_start}
+C {lab_pin.sym} 1840 110 3 0 {name=l55 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -60 0 0 {name=MPSTART l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 60 0 0 {name=MNSTART l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 -110 1 0 {name=l48 lab=VDD}
-C {lab_pin.sym} 2000 110 3 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 2000 -60 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 2000 60 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 2000 -110 1 0 {name=l56 lab=VDD}
+C {lab_pin.sym} 2000 110 3 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 2000 -60 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 2000 60 0 1 {name=l59 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -60 0 0 {name=MPSNAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -110 1 0 {name=l52 lab=VDD}
-C {lab_pin.sym} 2120 -60 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 2120 -110 1 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 2120 -60 0 1 {name=l61 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -50 0 0 {name=MPWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 50 0 0 {name=MNWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 -100 1 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 2280 100 3 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 2280 -50 0 1 {name=l56 lab=VDD}
-C {lab_pin.sym} 2280 50 0 1 {name=l57 lab=VSS}
-C {lab_wire.sym} 2160 0 3 0 {name=l58 lab=write_on}
-C {sg13g2_pr/rppd.sym} 2460 0 3 0 {name=RSTOP w=0.5e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 2400 0 3 0 {name=l59 lab=write_on_b}
+C {lab_pin.sym} 2280 -100 1 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 2280 100 3 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 2280 -50 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 2280 50 0 1 {name=l65 lab=VSS}
+C {lab_wire.sym} 2160 0 3 0 {name=l66 lab=write_on}
+C {sg13g2_pr/rppd.sym} 2460 150 3 0 {name=RSTOP[2:0] w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2430 110 1 0 {name=l67 lab=write_on_b,rstop_seg[1:0]}
+C {lab_pin.sym} 2490 110 1 0 {name=l68 lab=rstop_seg[1:0],write_stop}
+C {lab_pin.sym} 2430 0 1 0 {name=l69 lab=write_on_b}
+C {lab_pin.sym} 2490 0 1 0 {name=l70 lab=write_stop}
+C {lab_wire.sym} 2400 0 3 0 {name=l71 lab=write_on_b}
 C {sg13g2_pr/cap_cmim.sym} 2560 60 0 0 {name=CSTOP model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2560 110 3 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 2560 110 3 0 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -60 0 0 {name=MPWLPGA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -60 0 0 {name=MPWLPGB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 40 0 0 {name=MNWLPGA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 120 0 0 {name=MNWLPGB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -110 1 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 2720 -60 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 2820 -110 1 0 {name=l63 lab=VDD}
-C {lab_pin.sym} 2820 -60 0 1 {name=l64 lab=VDD}
-C {lab_pin.sym} 2720 170 3 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 2720 40 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 2720 120 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 2660 -60 0 0 {name=l68 lab=write_on}
-C {lab_wire.sym} 2600 0 3 0 {name=l69 lab=write_stop}
+C {lab_pin.sym} 2720 -110 1 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 2720 -60 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 2820 -110 1 0 {name=l75 lab=VDD}
+C {lab_pin.sym} 2820 -60 0 1 {name=l76 lab=VDD}
+C {lab_pin.sym} 2720 170 3 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 2720 40 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 2720 120 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 2660 -60 0 0 {name=l80 lab=write_on}
+C {lab_wire.sym} 2600 0 3 0 {name=l81 lab=write_stop}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -50 0 0 {name=MPWLP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2980 50 0 0 {name=MNWLP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3000 -100 1 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 3000 100 3 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 3000 -50 0 1 {name=l72 lab=VDD}
-C {lab_pin.sym} 3000 50 0 1 {name=l73 lab=VSS}
-C {lab_wire.sym} 2880 0 3 0 {name=l74 lab=wlp_n}
-C {iopin.sym} 3080 0 0 0 {name=l75 lab=WLP}
+C {lab_pin.sym} 3000 -100 1 0 {name=l82 lab=VDD}
+C {lab_pin.sym} 3000 100 3 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 3000 -50 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 3000 50 0 1 {name=l85 lab=VSS}
+C {lab_wire.sym} 2880 0 3 0 {name=l86 lab=wlp_n}
+C {iopin.sym} 3080 0 0 0 {name=l87 lab=WLP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -120 0 0 {name=MPARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -40 0 0 {name=MPARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 60 0 0 {name=MNARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 60 0 0 {name=MNARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 -170 1 0 {name=l76 lab=VDD}
-C {lab_pin.sym} 3420 110 3 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 3420 60 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 3520 110 3 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 3520 60 0 1 {name=l80 lab=VSS}
-C {lab_pin.sym} 3420 -120 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 3420 -40 0 1 {name=l82 lab=VDD}
-C {lab_pin.sym} 3360 -120 0 0 {name=l83 lab=run}
+C {lab_pin.sym} 3420 -170 1 0 {name=l88 lab=VDD}
+C {lab_pin.sym} 3420 110 3 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 3420 60 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 3520 110 3 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 3520 60 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 3420 -120 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 3420 -40 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 3360 -120 0 0 {name=l95 lab=run}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -50 0 0 {name=MPKEEP l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 50 0 0 {name=MNKEEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -100 1 0 {name=l84 lab=VDD}
-C {lab_pin.sym} 3620 100 3 0 {name=l85 lab=VSS}
-C {lab_pin.sym} 3620 -50 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 3620 50 0 1 {name=l87 lab=VSS}
-C {lab_wire.sym} 3680 120 0 1 {name=l88 lab=arm}
+C {lab_pin.sym} 3620 -100 1 0 {name=l96 lab=VDD}
+C {lab_pin.sym} 3620 100 3 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 3620 -50 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 3620 50 0 1 {name=l99 lab=VSS}
+C {lab_wire.sym} 3680 120 0 1 {name=l100 lab=arm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 60 0 0 {name=MNCLEAR l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3740 60 0 0 {name=l89 lab=det_out}
-C {lab_pin.sym} 3780 110 3 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 3780 60 0 1 {name=l91 lab=VSS}
-C {lab_wire.sym} 3540 300 0 0 {name=l92 lab=arm_b}
+C {lab_pin.sym} 3740 60 0 0 {name=l101 lab=det_out}
+C {lab_pin.sym} 3780 110 3 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 3780 60 0 1 {name=l103 lab=VSS}
+C {lab_wire.sym} 3540 300 0 0 {name=l104 lab=arm_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 450 0 0 {name=MPRSTL l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 550 0 0 {name=MNRSTL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 400 1 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 3620 600 3 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 3620 450 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 3620 550 0 1 {name=l96 lab=VSS}
-C {iopin.sym} 3860 500 3 0 {name=l97 lab=RSTL}
+C {lab_pin.sym} 3620 400 1 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 3620 600 3 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 3620 450 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 3620 550 0 1 {name=l108 lab=VSS}
+C {iopin.sym} 3860 500 3 0 {name=l109 lab=RSTL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3960 440 0 0 {name=MPCSFA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4060 440 0 0 {name=MPCSFB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3960 540 0 0 {name=MNCSFA l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3960 620 0 0 {name=MNCSFB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3980 390 1 0 {name=l98 lab=VDD}
-C {lab_pin.sym} 3980 440 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 4080 390 1 0 {name=l100 lab=VDD}
-C {lab_pin.sym} 4080 440 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} 3980 670 3 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 3980 540 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 3980 620 0 1 {name=l104 lab=VSS}
-C {lab_pin.sym} 3900 380 0 0 {name=l105 lab=run}
-C {iopin.sym} 4200 500 0 0 {name=l106 lab=CSF}
+C {lab_pin.sym} 3980 390 1 0 {name=l110 lab=VDD}
+C {lab_pin.sym} 3980 440 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 4080 390 1 0 {name=l112 lab=VDD}
+C {lab_pin.sym} 4080 440 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 3980 670 3 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 3980 540 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 3980 620 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 3900 380 0 0 {name=l117 lab=run}
+C {iopin.sym} 4200 500 0 0 {name=l118 lab=CSF}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3960 880 0 0 {name=MPSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3960 960 0 0 {name=MPSHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3960 1060 0 0 {name=MNSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4060 1060 0 0 {name=MNSHB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3980 830 1 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 3980 1110 3 0 {name=l108 lab=VSS}
-C {lab_pin.sym} 3980 1060 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 4080 1110 3 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 4080 1060 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 3980 880 0 1 {name=l112 lab=VDD}
-C {lab_pin.sym} 3980 960 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 3900 1060 0 0 {name=l114 lab=run}
-C {iopin.sym} 4200 1000 0 0 {name=l115 lab=SH}
-C {sg13g2_pr/rppd.sym} 4000 1500 3 0 {name=RSHARE w=0.5e-6 l=270e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3980 830 1 0 {name=l119 lab=VDD}
+C {lab_pin.sym} 3980 1110 3 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 3980 1060 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 4080 1110 3 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 4080 1060 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 3980 880 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 3980 960 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 3900 1060 0 0 {name=l126 lab=run}
+C {iopin.sym} 4200 1000 0 0 {name=l127 lab=SH}
+C {sg13g2_pr/rppd.sym} 4000 1650 3 0 {name=RSHARE[7:0] w=0.5e-6 l=33.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3970 1610 1 0 {name=l128 lab=RSTL,rshare_seg[6:0]}
+C {lab_pin.sym} 4030 1610 1 0 {name=l129 lab=rshare_seg[6:0],share_end}
+C {lab_pin.sym} 3970 1500 1 0 {name=l130 lab=RSTL}
+C {lab_pin.sym} 4030 1500 1 0 {name=l131 lab=share_end}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1380 0 0 {name=MPCMPA l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1460 0 0 {name=MPCMPB l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1560 0 0 {name=MNCMPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1560 0 0 {name=MNCMPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1330 1 0 {name=l116 lab=VDD}
-C {lab_pin.sym} 4220 1610 3 0 {name=l117 lab=VSS}
-C {lab_pin.sym} 4220 1560 0 1 {name=l118 lab=VSS}
-C {lab_pin.sym} 4320 1610 3 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 4320 1560 0 1 {name=l120 lab=VSS}
-C {lab_pin.sym} 4220 1380 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 4220 1460 0 1 {name=l122 lab=VDD}
-C {lab_wire.sym} 4080 1500 3 0 {name=l123 lab=share_end}
-C {lab_pin.sym} 4140 1560 0 0 {name=l124 lab=run}
-C {iopin.sym} 4440 1500 0 0 {name=l125 lab=CMPCLK}
+C {lab_pin.sym} 4220 1330 1 0 {name=l132 lab=VDD}
+C {lab_pin.sym} 4220 1610 3 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 4220 1560 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 4320 1610 3 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 4320 1560 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 4220 1380 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 4220 1460 0 1 {name=l138 lab=VDD}
+C {lab_wire.sym} 4080 1500 3 0 {name=l139 lab=share_end}
+C {lab_pin.sym} 4140 1560 0 0 {name=l140 lab=run}
+C {iopin.sym} 4440 1500 0 0 {name=l141 lab=CMPCLK}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -200 0 0 {name=MPDETRUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -110 0 0 {name=MPDETARM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -20 0 0 {name=MPDETCS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 -250 1 0 {name=l126 lab=VDD}
-C {lab_pin.sym} 4820 -200 0 1 {name=l127 lab=VDD}
-C {lab_pin.sym} 4820 -110 0 1 {name=l128 lab=VDD}
-C {lab_pin.sym} 4820 -20 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 4780 -200 0 0 {name=l130 lab=run}
-C {lab_pin.sym} 4780 -110 0 0 {name=l131 lab=arm_b}
-C {lab_pin.sym} 4780 -20 0 0 {name=l132 lab=CS}
+C {lab_pin.sym} 4820 -250 1 0 {name=l142 lab=VDD}
+C {lab_pin.sym} 4820 -200 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 4820 -110 0 1 {name=l144 lab=VDD}
+C {lab_pin.sym} 4820 -20 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 4780 -200 0 0 {name=l146 lab=run}
+C {lab_pin.sym} 4780 -110 0 0 {name=l147 lab=arm_b}
+C {lab_pin.sym} 4780 -20 0 0 {name=l148 lab=CS}
 C {sg13g2_pr/rppd.sym} 4820 70 0 0 {name=RTAIL w=0.5e-6 l=55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4700 190 0 0 {name=MPPAIRA l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 190 0 1 {name=MPPAIRB l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 4820 120 0 1 {name=l133 lab=det_tail}
-C {lab_pin.sym} 4720 190 0 1 {name=l134 lab=VDD}
-C {lab_pin.sym} 4880 190 0 0 {name=l135 lab=VDD}
-C {iopin.sym} 4620 190 0 1 {name=l136 lab=CS}
+C {lab_wire.sym} 4820 120 0 1 {name=l149 lab=det_tail}
+C {lab_pin.sym} 4720 190 0 1 {name=l150 lab=VDD}
+C {lab_pin.sym} 4880 190 0 0 {name=l151 lab=VDD}
+C {iopin.sym} 4620 190 0 1 {name=l152 lab=CS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4740 320 0 1 {name=MNMIRB l=1.0u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4860 320 0 0 {name=MNMIRA l=1.0u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 4840 250 1 0 {name=l137 lab=det_mirror}
-C {lab_pin.sym} 4880 370 3 0 {name=l138 lab=VSS}
-C {lab_pin.sym} 4720 370 3 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 4720 320 0 0 {name=l140 lab=VSS}
-C {lab_pin.sym} 4880 320 0 1 {name=l141 lab=VSS}
+C {lab_wire.sym} 4840 250 1 0 {name=l153 lab=det_mirror}
+C {lab_pin.sym} 4880 370 3 0 {name=l154 lab=VSS}
+C {lab_pin.sym} 4720 370 3 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 4720 320 0 0 {name=l156 lab=VSS}
+C {lab_pin.sym} 4880 320 0 1 {name=l157 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4560 320 0 0 {name=MNIDLE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 4650 250 1 0 {name=l142 lab=det_out}
-C {lab_pin.sym} 4540 320 0 0 {name=l143 lab=run}
-C {lab_pin.sym} 4580 370 3 0 {name=l144 lab=VSS}
-C {lab_pin.sym} 4580 320 0 1 {name=l145 lab=VSS}
-C {lab_wire.sym} 5060 100 1 0 {name=l146 lab=det_ref}
+C {lab_wire.sym} 4650 250 1 0 {name=l158 lab=det_out}
+C {lab_pin.sym} 4540 320 0 0 {name=l159 lab=run}
+C {lab_pin.sym} 4580 370 3 0 {name=l160 lab=VSS}
+C {lab_pin.sym} 4580 320 0 1 {name=l161 lab=VSS}
+C {lab_wire.sym} 5060 100 1 0 {name=l162 lab=det_ref}
 C {sg13g2_pr/cap_cmim.sym} 5140 0 0 0 {name=CKICK model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5140 180 0 0 {name=CKEEP model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5140 240 3 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 5140 -60 1 0 {name=l148 lab=line}
+C {lab_pin.sym} 5140 240 3 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 5140 -60 1 0 {name=l164 lab=line}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5260 100 0 1 {name=MNREF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 100 0 1 {name=l149 lab=run}
-C {lab_pin.sym} 5240 150 3 0 {name=l150 lab=VSS}
-C {lab_pin.sym} 5240 100 0 0 {name=l151 lab=VSS}
-C {iopin.sym} -60 -300 0 1 {name=l152 lab=VDD}
-C {iopin.sym} -60 -270 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 5280 100 0 1 {name=l165 lab=run}
+C {lab_pin.sym} 5240 150 3 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 5240 100 0 0 {name=l167 lab=VSS}
+C {iopin.sym} -60 -300 0 1 {name=l168 lab=VDD}
+C {iopin.sym} -60 -270 0 1 {name=l169 lab=VSS}

@@ -26,13 +26,15 @@ The schematic (xschem/porcim_phase.sch) is drawn with wires and a symbol, its st
 
 ## Timers
 
-| timer | rppd (w 0.5 um) | capacitor | sets |
-|---|---|---|---|
-| set pulse | none, a 0.15 / 2 um NMOS | gate and junction | set pulse width |
-| write start | 85 um | cap_cmim 3 x 3 um | WLP rise, 1.2 ns or later at ff |
-| write stop | 90 um | cap_cmim 3 x 3 um | WLP width |
-| compute | 578 um | its own | compute end, CSF rise |
-| share | 270 um | gate load | SH rise to CMPCLK rise |
+| timer | rppd (w 0.5 um) | segments | capacitor | sets |
+|---|---|---|---|---|
+| set pulse | none, a 0.15 / 2 um NMOS | | gate and junction | set pulse width |
+| write start | 85 um | 2 of 42.5 um (RSTART[1:0]) | cap_cmim 3 x 3 um | WLP rise, 1.2 ns or later at ff |
+| write stop | 90 um | 3 of 30 um (RSTOP[2:0]) | cap_cmim 3 x 3 um | WLP width |
+| compute | 578 um | 16 of 36.125 um (RLINE[15:0]) | its own | compute end, CSF rise |
+| share | 270 um | 8 of 33.75 um (RSHARE[7:0]) | gate load | SH rise to CMPCLK rise |
+
+Each timer is drawn as a series of rppd segments, one arrayed instance, as it will be laid out. The kit's rppd is a single element with its body capacitance split between its two ends, so one long resistor would simulate as one pi section and not as a distributed line. Every segment carries its own head resistance (70e-6/w, 140 Ohm at w 0.5 um), which adds 0.3 to 0.7 % to each timer's resistance.
 
 A distributed rppd line gives its delay from R C of one material, so the compute phase spans less between ss and ff than MOS delays would, and it needs no cap_cmim.
 
@@ -56,6 +58,23 @@ The phase bench (benches/phase.sp, schematic, signoff sim at each corner) runs p
 | CMPCLK rise | 13.91 | 18.03 | 12.90 | 14.16 | 15.76 |
 
 The compute phase, from the CS rise to the CSF rise, lasts 7.2 ns at ff and 8.3 ns at ss, several times the 1.3 ns time constant of vref_i, so every count starts its share from settled units whatever the count before. WLP rises 1.24 ns after CLK at ff and ends 6 ns before CS falls. CS was between -5.0 and -1.4 mV when SH rose.
+
+With the timers drawn in segments the phase bench (schematic, signoff sim) gave the edges below at ss and ff, against the single-resistor timers above. The distributed line ends the compute phase 0.4 ns later at ss and 2.1 ns later at ff, and RSTL no longer carries half of the share timer's body capacitance, so it rises about 0.2 ns sooner. The table above has not been rerun at tt, sf or fs, and the phases have not been retimed.
+
+| edge | ss, one resistor | ss, segments | ff, one resistor | ff, segments |
+|---|---|---|---|---|
+| RSTL rise | 1.14 | 0.87 | 0.66 | 0.49 |
+| CSF fall | 1.80 | 1.52 | 1.11 | 0.96 |
+| WLP rise | 1.77 | 1.79 | 1.24 | 1.25 |
+| CS rise | 2.38 | 2.11 | 1.35 | 1.16 |
+| WLP fall | 3.36 | 3.36 | 2.05 | 2.05 |
+| CSF rise | 10.64 | 11.05 | 8.55 | 10.63 |
+| CS at 50 mV | 12.86 | 13.24 | 9.73 | 11.87 |
+| RSTL fall | 15.44 | 15.54 | 10.94 | 12.81 |
+| SH rise | 16.19 | 16.40 | 11.27 | 13.15 |
+| CMPCLK rise | 18.03 | 18.30 | 12.90 | 14.90 |
+
+The phase and gdrv energy of a cycle without a write rose from 0.68 to 0.77 pJ at ff (0.38 pJ at ss, unchanged).
 
 In the column (function bench, tt, test mode's write cycle) the later edges come up to 0.2 ns later, from the row drivers' loads, and WLP rises 2.40 ns after CLK. The write timer starts only once WEN is high, and there WEN comes from the sequencer's register after the same CLK rise.
 
