@@ -51,6 +51,10 @@ xphase CLK WEN CS CSF WLP RSTL SH CMPCLK VDD VSS porcim_phase
 xdac TH0 TH1 TH2 TH3 TH4 TH5 VREF VTH VDD VSS porcim_dac
 xcmp CL VTH CMPCLK DOUT VDD VSS porcim_cmp
 
+* line trim: 21 fF shrinks the span so that level 16 clears tap 63 by two codes at ff, where the
+* share switches lift the line most; the dac's replica carries the same capacitance
+xtrim CL VSS cap_cmim w=3.65u l=3.65u
+
 * wire loads, 16 pitches of about 7 um
 xwire_bl BL VSS cparasitic c=22f
 xwire_blb BLB VSS cparasitic c=22f

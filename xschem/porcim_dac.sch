@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {82 ohm units, 5.27 kohm in all sets 0.67 pj and tau} 40 -120 0 0 0.2 0.2 {}
+T {123 ohm units, 7.9 kohm in all: 57 ua of string current, settles by cmpclk} 40 -120 0 0 0.2 0.2 {}
 T {l 0.5u passes 0.45 v at ss, w 4u keeps junctions off the taps} 240 100 0 0 0.2 0.2 {}
 T {w 8u, junctions sit on the slow units node} 540 160 0 0 0.2 0.2 {}
 T {with the mb junctions, the line's 16 units} 680 250 0 0 0.2 0.2 {}
 T {the line's share switches, on} 1080 120 0 0 0.2 0.2 {}
 T {the end dummies' share switches, off} 1060 410 0 0 0.2 0.2 {}
 T {the line reset switch, off} 1280 440 0 0 0.2 0.2 {}
-T {the line's 32 ff of wiring} 1480 380 0 0 0.2 0.2 {}
+T {43 ff: the extracted line wiring and its 21 ff trim} 1480 380 0 0 0.2 0.2 {}
 T {the sh driver's pull-up, on} 1760 0 0 0 0.2 0.2 {}
 T {the sh wire, 22 ff} 1740 220 0 0 0.2 0.2 {}
 T {code inverters: min size, light load} 60 620 0 0 0.2 0.2 {}
@@ -104,7 +104,7 @@ N 1660 610 1660 590 {}
 N 1660 770 1660 790 {}
 N 1560 690 1600 690 {}
 N 1660 690 1760 690 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R[63:0] w=4u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R[63:0] w=4u l=1.63u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -80 1 0 {name=l1 lab=vref,tap[63:1]}
 C {iopin.sym} -120 -140 0 1 {name=l2 lab=vref}
 C {lab_pin.sym} -60 -140 0 1 {name=l3 lab=vref}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1200 320 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 1300 320 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1340 370 3 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 1340 320 0 1 {name=l21 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1460 320 0 0 {name=CW model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 320 0 0 {name=CW model=cap_cmim w=5.3u l=5.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 370 3 0 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 60 0 0 {name=MPS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1720 170 0 0 {name=CS model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
