@@ -4,6 +4,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 LENGTHS_UM = (90, 130, 180, 260, 380)
 CORNERS = ("ss", "ff")
@@ -22,15 +23,17 @@ post = "python3 scripts/pedestal.py"
 
 
 def project():
-    """The project's spice options and leaf cells, with the gate driver's netlist left to fill in."""
-    text = pathlib.Path("signoff/porcim.toml").read_text()
-    options = re.search(r'^options = "([^"]*)"', text, flags=re.M)
-    cells = re.findall(r'^\[\[cell\]\]\nname = "(\w+)"\nschematic = "([^"]+)"', text, flags=re.M)
-    if not options or not any(name == "porcim_gdrv" for name, _ in cells):
+    """The project's spice options and cells, with the gate driver's netlist left to fill in."""
+    config = tomllib.loads(pathlib.Path("signoff/porcim.toml").read_text())
+    cells = config.get("cell", [])
+    if "spice" not in config or not any(cell["name"] == "porcim_gdrv" for cell in cells):
         sys.exit("ramp_sweep: no spice options or no porcim_gdrv cell in signoff/porcim.toml")
-    listed = "".join(f'\n[[cell]]\nname = "{name}"\nschematic = "{"{gdrv}" if name == "porcim_gdrv" else path}"\n'
-                     for name, path in cells)
-    return options.group(1), listed
+    listed = ""
+    for cell in cells:
+        if cell["name"] == "porcim_gdrv":
+            cell = {**cell, "schematic": "{gdrv}"}
+        listed += "\n[[cell]]\n" + "".join(f'{key} = "{value}"\n' for key, value in cell.items())
+    return config["spice"]["options"], listed
 
 
 def variant(folder, length):
