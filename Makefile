@@ -15,7 +15,7 @@ build: generated netlist layout build/porcim_function.so
 
 netlist: $(NETLISTS)
 
-build/%.spice: xschem/%.sch xschem/xschemrc
+build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@test -s $@ && grep -qi '^\.subckt $*' $@ || { echo "netlist of $* is missing or has no subckt line"; rm -f $@; exit 1; }

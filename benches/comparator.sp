@@ -1,4 +1,4 @@
-porcim comparator: offset by a binary search at 50 MHz with the real line and dac at the inputs, delay and hold
+porcim comparator: offset of one comparator at the low and then the high common mode, with the real line and dac at its inputs, delay and hold
 
 .include $ROOT/netlist/porcim_carray.spice
 
@@ -7,77 +7,90 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 vhigh high 0 {vdd}
 
-* clock: rises at 12 ns and then every 20 ns, high for 7 ns
-vclk clk_src 0 pulse(0 {vdd} 12n 100p 100p 6.9n 20n)
-xrclk clk_src cmpclk 0 rppd w=0.5u l=2u b=0
+* clock: the phase generator's CMPCLK stage, a nor of run and the end of the share timer, its eight
+* segments driven like RSTL; CMPCLK rises near 12 ns and then every 20 ns, high for about 7 ns
+vshare share_src 0 pulse({vdd} 0 9.3n 100p 100p 7.4n 20n)
+xrshare7 share_src share6 0 rppd w=0.5u l=33.75u b=0
+xrshare6 share6 share5 0 rppd w=0.5u l=33.75u b=0
+xrshare5 share5 share4 0 rppd w=0.5u l=33.75u b=0
+xrshare4 share4 share3 0 rppd w=0.5u l=33.75u b=0
+xrshare3 share3 share2 0 rppd w=0.5u l=33.75u b=0
+xrshare2 share2 share1 0 rppd w=0.5u l=33.75u b=0
+xrshare1 share1 share0 0 rppd w=0.5u l=33.75u b=0
+xrshare0 share0 share_end 0 rppd w=0.5u l=33.75u b=0
+xclk share_end run cmpclk vdd 0 clock_driver
 
-* the compute switches load each line from its d inputs while CMPCLK is low, and ramp off 2 ns before each
+* the compute switches load the line from its d inputs while CMPCLK is low, and ramp off 2 ns before each
 * rise so that most of their charge goes back to d, so the line floats through the decision as in the column
 vcs cs_src 0 pulse({vdd} 0 7.5n 2.5n 500p 10.5n 20n)
 xrrstl 0 rstl 0 rppd w=0.5u l=2u b=0
+xrrun 0 run 0 rppd w=0.5u l=2u b=0
 
-* low common mode: code 8
-xrsrc_low vref vref_low 0 rppd w=1u l=3.6u b=0
-xth0_low 0 th0_low 0 rppd w=0.5u l=2u b=0
-xth1_low 0 th1_low 0 rppd w=0.5u l=2u b=0
-xth2_low 0 th2_low 0 rppd w=0.5u l=2u b=0
-xth3_low high th3_low 0 rppd w=0.5u l=2u b=0
-xth4_low 0 th4_low 0 rppd w=0.5u l=2u b=0
-xth5_low 0 th5_low 0 rppd w=0.5u l=2u b=0
-xdac_low th0_low th1_low th2_low th3_low th4_low th5_low vref_low vth_low vdd 0 porcim_dac
-xline_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
-+ cl_low cs_low sh_low rstl 0 porcim_carray
-xrcs_low cs_src cs_low 0 rppd w=0.5u l=2u b=0
-xsh_low 0 sh_low vdd 0 share_driver
-xcmp_low cl_low vth_low cmpclk dout_low vdd 0 porcim_cmp
-xload_low dout_low 0 vdd sequencer_input
+* threshold: code 8 (52.6 mV) until 180 ns, then code 63 (414 mV, the top tap)
+* vshift is raised to VDD only for the operating point of code 63
+vupper upper_step 0 pwl(0 0 180n 0 180.1n {vdd})
+vshift upper upper_step 0
+xrsrc vref vref_i 0 rppd w=1u l=3.6u b=0
+xth0 upper th0 0 rppd w=0.5u l=2u b=0
+xth1 upper th1 0 rppd w=0.5u l=2u b=0
+xth2 upper th2 0 rppd w=0.5u l=2u b=0
+xth3 high th3 0 rppd w=0.5u l=2u b=0
+xth4 upper th4 0 rppd w=0.5u l=2u b=0
+xth5 upper th5 0 rppd w=0.5u l=2u b=0
+xdac th0 th1 th2 th3 th4 th5 vref_i vth vdd 0 porcim_dac
 
-* high common mode: code 63, the top tap
-xrsrc_high vref vref_high 0 rppd w=1u l=3.6u b=0
-xth0_high high th0_high 0 rppd w=0.5u l=2u b=0
-xth1_high high th1_high 0 rppd w=0.5u l=2u b=0
-xth2_high high th2_high 0 rppd w=0.5u l=2u b=0
-xth3_high high th3_high 0 rppd w=0.5u l=2u b=0
-xth4_high high th4_high 0 rppd w=0.5u l=2u b=0
-xth5_high high th5_high 0 rppd w=0.5u l=2u b=0
-xdac_high th0_high th1_high th2_high th3_high th4_high th5_high vref_high vth_high vdd 0 porcim_dac
-xline_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high
-+ d_high cl_high cs_high sh_high rstl 0 porcim_carray
-xrcs_high cs_src cs_high 0 rppd w=0.5u l=2u b=0
-xsh_high 0 sh_high vdd 0 share_driver
-xcmp_high cl_high vth_high cmpclk dout_high vdd 0 porcim_cmp
-xload_high dout_high 0 vdd sequencer_input
+* line, its share switches held on by a copy of the phase generator's SH stage
+xline d d d d d d d d d d d d d d d d cl cs sh rstl 0 porcim_carray
+xrcs cs_src cs 0 rppd w=0.5u l=2u b=0
+xsh rstl run sh vdd 0 share_driver
+
+xcmp cl vth cmpclk dout vdd 0 porcim_cmp
+xload dout 0 vdd sequencer_input
 
 * line targets
-* each target is the threshold found at the operating point, lifted by 16 mV because the compute switches
-* leave the line 10 to 30 mV below its d inputs. the first two cycles aim 30 mV above and below for the delays,
-* then a binary search starts at the threshold, moves 20 mV after its first decision and halves the move each
-* cycle. the moves are integrated from DOUT between the decision and the next load, so the search follows
-* the comparator's own decisions.
-vpreset preset 0 pwl(0 46m 20n 46m 20.5n -14m 40n -14m 40.5n 16m)
+* each target is the threshold found at the operating point of its code, lifted by 16 mV because the compute
+* switches leave the line 10 to 30 mV below its d inputs. nine cycles run at code 8: two aim 30 mV above and
+* below for the delays, then a binary search starts at the threshold, moves 20 mV after its first decision and
+* halves the move each cycle. the code then changes, one cycle aims 30 mV below to clear DOUT while the dac
+* and the line settle, and the same nine cycles run at code 63. the moves are integrated from DOUT between
+* the decision and the next load, so each search follows the comparator's own decisions.
+vhalf half 0 pwl(0 0 180n 0 180.5n 1)
+vpreset preset 0 pwl(0 46m 20n 46m 20.5n -14m 40n -14m 40.5n 16m 180n 16m 180.5n -14m 200n -14m 200.5n 46m
++ 220n 46m 220.5n -14m 240n -14m 240.5n 16m)
 vmove move 0 pwl(0 0 60n 0 60.5n 10m 62n 10m 62.5n 0 80n 0 80.5n 5m 82n 5m 82.5n 0 100n 0 100.5n 2.5m 102n 2.5m
 + 102.5n 0 120n 0 120.5n 1.25m 122n 1.25m 122.5n 0 140n 0 140.5n 0.625m 142n 0.625m 142.5n 0 160n 0
-+ 160.5n 0.3125m 162n 0.3125m 162.5n 0)
++ 160.5n 0.3125m 162n 0.3125m 162.5n 0
++ 260n 0 260.5n 10m 262n 10m 262.5n 0 280n 0 280.5n 5m 282n 5m 282.5n 0 300n 0 300.5n 2.5m 302n 2.5m
++ 302.5n 0 320n 0 320.5n 1.25m 322n 1.25m 322.5n 0 340n 0 340.5n 0.625m 342n 0.625m 342.5n 0 360n 0
++ 360.5n 0.3125m 362n 0.3125m 362.5n 0)
 
 * search state: 1 A of move current into 1 nF is a 1 V/ns slope, so each 2 ns window moves its area in volts
 vbase_low base_low 0 0
-bsearch_low 0 search_low i = v(move) * (1 - 2 * v(dout_low) / {vdd})
+vbase_high base_high 0 0
+bsearch_low 0 search_low i = v(move) * (1 - v(half)) * (1 - 2 * v(dout) / {vdd})
 csearch_low search_low 0 1n
 rsearch_low search_low 0 1g
-btarget_low target_low 0 v = v(base_low) + v(preset) + v(search_low)
-xrfeed_low target_low d_low 0 rppd w=0.5u l=2u b=0
-
-vbase_high base_high 0 0
-bsearch_high 0 search_high i = v(move) * (1 - 2 * v(dout_high) / {vdd})
+bsearch_high 0 search_high i = v(move) * v(half) * (1 - 2 * v(dout) / {vdd})
 csearch_high search_high 0 1n
 rsearch_high search_high 0 1g
-btarget_high target_high 0 v = v(base_high) + v(preset) + v(search_high)
-xrfeed_high target_high d_high 0 rppd w=0.5u l=2u b=0
+btarget target 0 v = v(base_low) * (1 - v(half)) + v(base_high) * v(half) + v(preset)
++ + v(search_low) * (1 - v(half)) + v(search_high)
+xrfeed target d 0 rppd w=0.5u l=2u b=0
 
-* the sequencer's SH output stage
-.subckt share_driver in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn out in vss vss sg13_lv_nmos w=1u l=0.13u
+* the phase generator's SH output: nor of RSTL and run, p stacked
+.subckt share_driver rstl run out vdd vss
+xpa stack run vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb out rstl stack vdd sg13_lv_pmos w=0.6u l=0.13u
+xna out rstl vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnb out run vss vss sg13_lv_nmos w=0.4u l=0.13u
+.ends
+
+* the phase generator's CMPCLK output: nor of the share timer's end and run, p stacked
+.subckt clock_driver share_end run out vdd vss
+xpa stack run vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xpb out share_end stack vdd sg13_lv_pmos w=0.45u l=0.13u
+xna out share_end vss vss sg13_lv_nmos w=0.8u l=0.13u
+xnb out run vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 .subckt sequencer_input in vss vdd
@@ -85,15 +98,15 @@ xp out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xn out in vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
-* the line floats through each decision, and with a 1 TOhm shunt on every node a mismatch sample that once
-* stopped with a timestep too small runs through
+* the line floats through each decision, and a 1 TOhm shunt on every node keeps a floating sample running
 .option rshunt=1e12
 
-* gear stopped with timestep too small at a cmpclk edge in one ss mismatch sample, trap runs through
-.option method=trap
+* trap rang point to point after the decisions and stopped with timestep too small in 3 of 60 ss mismatch
+* samples, and gear stopped in 3 others. xmu 0.45 damps the ringing and a 0.1 ns step cap ran all six
+.option method=trap xmu=0.45
 
 * latch starts low, so the first decision is a rising one
-.ic v(dout_low)=0 v(xcmp_low.qb)={vdd} v(dout_high)=0 v(xcmp_high.qb)={vdd}
+.ic v(dout)=0 v(xcmp.qb)={vdd}
 
 .control
 * a reltol of 1e-3 moves the trip point at 0.05 V by up to 2 mV, so a looser tolerance is tightened
@@ -101,13 +114,17 @@ if $reltol > 3e-4
   option reltol=3e-4
 end
 op
-let threshold_low = v(vth_low)
-let threshold_high = v(vth_high)
+let threshold_low = v(vth)
+let supply = v(vdd)
 alter vbase_low dc = $&threshold_low
+alter vshift dc = $&supply
+op
+let threshold_high = v(vth)
 alter vbase_high dc = $&threshold_high
+alter vshift dc = 0
 shell rm -f comparator_wave.txt
-save v(cmpclk) v(cl_low) v(vth_low) v(dout_low) v(cl_high) v(vth_high) v(dout_high)
-tran 0.1n 180n 0 2n
-wrdata comparator_wave.txt v(cmpclk) v(cl_low) v(vth_low) v(dout_low) v(cl_high) v(vth_high) v(dout_high)
+save v(cmpclk) v(cl) v(vth) v(dout)
+tran 0.1n 380n 0 0.1n
+wrdata comparator_wave.txt v(cmpclk) v(cl) v(vth) v(dout)
 .endc
 .end

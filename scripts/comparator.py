@@ -7,9 +7,11 @@ import sys
 from bench_files import BenchError, read_columns, run_folder_main
 
 COMMON_MODES = ("low", "high")
-COLUMNS = {"low": (2, 3, 4), "high": (5, 6, 7)}
-VECTORS = 7
+INP, INN, DOUT = 2, 3, 4
+VECTORS = 4
 CYCLES = 9
+CLEAR_CYCLE = 9
+RISES = 2 * CYCLES + 1
 DELAY_CYCLES = ((0, True), (1, False))
 DELAY_INPUT = 10e-3
 RESOLUTION = 2e-3
@@ -17,7 +19,7 @@ DISORDER = 0.5e-3
 
 
 def read_wave(path):
-    """Time, clock and each common mode's (inp, inn, dout) from the bench's wrdata file."""
+    """Time, clock, inp, inn and dout from the bench's wrdata file."""
     return read_columns(path, VECTORS, least_rows=2)
 
 
@@ -42,14 +44,13 @@ def clock_edges(rows):
             rises.append(k - 1)
         elif a > half >= b:
             falls.append(k)
-    if len(rises) != CYCLES:
-        raise BenchError(f"{len(rises)} clock rises, expected {CYCLES}")
+    if len(rises) != RISES:
+        raise BenchError(f"{len(rises)} clock rises, expected {RISES}")
     return rises, falls, half
 
 
-def cycles(rows, mode):
+def decisions(rows):
     """One entry per clock rise: rise row, input inp - inn before the rise, decision, and its hold flag."""
-    inp, inn, dout = COLUMNS[mode]
     rises, falls, half = clock_edges(rows)
     result = []
     for n, rise in enumerate(rises):
@@ -57,10 +58,17 @@ def cycles(rows, mode):
         fall = next((k for k in falls if rise < k <= end), None)
         if fall is None:
             raise BenchError(f"clock rise {n} has no fall before the next rise")
-        decision = rows[fall - 1][dout] > half
-        held = all((rows[k][dout] > half) == decision for k in range(fall, end + 1))
-        result.append({"rise": rise, "input": rows[rise][inp] - rows[rise][inn], "decision": decision, "held": held})
+        decision = rows[fall - 1][DOUT] > half
+        held = all((rows[k][DOUT] > half) == decision for k in range(fall, end + 1))
+        result.append({"rise": rise, "input": rows[rise][INP] - rows[rise][INN], "decision": decision, "held": held})
     return result
+
+
+def split(entries):
+    """The nine cycles at each common mode; the cycle between them only clears DOUT and must decide low."""
+    if entries[CLEAR_CYCLE]["decision"]:
+        raise BenchError(f"clearing cycle decided high at {entries[CLEAR_CYCLE]['input'] * 1e3:.2f} mV")
+    return {"low": entries[:CYCLES], "high": entries[CLEAR_CYCLE + 1:]}
 
 
 def trip(entries, mode):
@@ -83,7 +91,6 @@ def correct(entries, below, above):
 
 def delays(rows, entries, mode):
     """CMPCLK rise to DOUT crossing in the two fixed-input cycles, with the input of each."""
-    dout = COLUMNS[mode][2]
     _, _, half = clock_edges(rows)
     result = []
     for index, expect in DELAY_CYCLES:
@@ -93,7 +100,7 @@ def delays(rows, entries, mode):
         if abs(entry["input"]) < DELAY_INPUT:
             raise BenchError(f"{mode}: delay cycle {index} has only {entry['input'] * 1e3:.2f} mV of input")
         clock_time = crossing_time(rows, 1, entry["rise"], half)
-        out_time = crossing_time(rows, dout, entry["rise"], half)
+        out_time = crossing_time(rows, DOUT, entry["rise"], half)
         if clock_time is None or out_time is None:
             raise BenchError(f"{mode}: DOUT does not change after the clock rise at row {entry['rise']}")
         result.append((out_time - clock_time, entry["input"]))
@@ -102,31 +109,30 @@ def delays(rows, entries, mode):
 
 def figures(folder):
     rows = read_wave(os.path.join(folder, "comparator_wave.txt"))
+    entries = decisions(rows)
+    lost = [n for n, entry in enumerate(entries) if not entry["held"]]
+    if lost:
+        raise BenchError(f"DOUT lost its decision in reset after clock rise {lost[0]}")
     result = {}
     offsets = {}
-    hold_low = hold_high = resolved = True
+    resolved = True
     worst_delay = 0.0
-    for mode in COMMON_MODES:
-        entries = cycles(rows, mode)
-        value, gap, below, above = trip(entries, mode)
+    for mode, group in split(entries).items():
+        value, gap, below, above = trip(group, mode)
         offsets[mode] = value
         result[f"offset_{mode}_mv"] = value * 1e3
         result[f"resolution_{mode}_mv"] = gap * 1e3
-        resolved = resolved and correct(entries, below, above)
-        (rise, rise_input), (fall, fall_input) = delays(rows, entries, mode)
+        resolved = resolved and correct(group, below, above)
+        (rise, rise_input), (fall, fall_input) = delays(rows, group, mode)
         result[f"delay_rise_{mode}_ns"] = rise * 1e9
         result[f"delay_fall_{mode}_ns"] = fall * 1e9
         result[f"input_rise_{mode}_mv"] = rise_input * 1e3
         result[f"input_fall_{mode}_mv"] = fall_input * 1e3
         worst_delay = max(worst_delay, rise, fall)
-        hold_low = hold_low and all(entry["held"] for entry in entries if not entry["decision"])
-        hold_high = hold_high and all(entry["held"] for entry in entries if entry["decision"])
     worst = max(COMMON_MODES, key=lambda mode: abs(offsets[mode]))
     result["offset_mv"] = offsets[worst] * 1e3
     result["correct_2mv"] = 1 if resolved else 0
     result["delay_ns"] = worst_delay * 1e9
-    result["hold_low"] = 1 if hold_low else 0
-    result["hold_high"] = 1 if hold_high else 0
     return result
 
 

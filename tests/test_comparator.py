@@ -7,8 +7,9 @@ def run(case):
     return run_script("comparator.py", CASES / case)
 
 
-# searches at +30, -30, 0 mV, then moves of 16 mV halving; trips at 0.6 and -1.4 mV give brackets
-# [0.5, 1] and [-1.5, -1] mV; delays after the clock's 50 % point as drawn
+# one comparator: nine cycles at 0.05 V, a clearing cycle at -30 mV, nine at 0.41 V. each nine are +30, -30,
+# 0 mV, then moves of 16 mV halving; trips at 0.6 and -1.4 mV give brackets [0.5, 1] and [-1.5, -1] mV;
+# delays after the clock's 50 % point as drawn
 @pytest.mark.parametrize("case, low, high, slow", [
     ("comparator_high_worst", 0.75, -1.25, "high"),
     ("comparator_low_worst", -1.25, 0.75, "low"),
@@ -26,8 +27,7 @@ def test_known_offsets_and_delays(case, low, high, slow):
     assert values[f"delay_rise_{slow}_ns"] == pytest.approx(0.9, abs=0.01)
     assert values[f"input_fall_{slow}_mv"] == pytest.approx(-30, abs=0.01)
     assert values["delay_ns"] == pytest.approx(1.2, abs=0.01)
-    assert values["hold_low"] == 1
-    assert values["hold_high"] == 1
+    assert "hold_low" not in values
 
 
 def test_trip_beyond_2mv_fails_the_check():
@@ -39,12 +39,17 @@ def test_trip_beyond_2mv_fails_the_check():
     assert values["correct_2mv"] == 0
 
 
-def test_dout_rising_in_reset_fails_hold():
+def test_dout_rising_in_reset_fails():
     result = run("comparator_hold_lost")
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["hold_low"] == 0
-    assert values["hold_high"] == 1
+    assert result.returncode != 0
+    assert "lost its decision" in result.stderr
+    assert "offset_mv" not in result.stdout
+
+
+def test_clearing_cycle_decided_high_fails():
+    result = run("comparator_not_cleared")
+    assert result.returncode != 0
+    assert "clearing cycle" in result.stderr
 
 
 @pytest.mark.parametrize("case", ["comparator_disordered", "dac_missing", "comparator_garbled", "no_such_case"])

@@ -4,160 +4,219 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/porcim_cmp.py} -400 -660 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -600 0 0 {name=p100 lab=INP}
-C {iopin.sym} -400 -580 0 0 {name=p101 lab=INN}
-C {iopin.sym} -400 -560 0 0 {name=p102 lab=CMPCLK}
-C {iopin.sym} -400 -540 0 0 {name=p103 lab=DOUT}
-C {iopin.sym} -400 -520 0 0 {name=p104 lab=VDD}
-C {iopin.sym} -400 -500 0 0 {name=p105 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPC l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -270 0 0 {name=p1 lab=CLKB}
-C {lab_pin.sym} -220 -300 0 0 {name=p2 lab=CMPCLK}
-C {lab_pin.sym} -180 -330 0 0 {name=p3 lab=VDD}
-C {lab_pin.sym} -180 -300 0 0 {name=p4 lab=VDD}
-T {clock inverter: tail and 4 reset gates} -160 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -180 0 0 {name=MNC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -210 0 0 {name=p5 lab=CLKB}
-C {lab_pin.sym} -220 -180 0 0 {name=p6 lab=CMPCLK}
-C {lab_pin.sym} -180 -150 0 0 {name=p7 lab=VSS}
-C {lab_pin.sym} -180 -180 0 0 {name=p8 lab=VSS}
-T {half the p: equal edges} -160 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=M0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -370 0 0 {name=p9 lab=tail}
-C {lab_pin.sym} 180 -400 0 0 {name=p10 lab=CLKB}
-C {lab_pin.sym} 220 -430 0 0 {name=p11 lab=VDD}
-C {lab_pin.sym} 220 -400 0 0 {name=p12 lab=VDD}
-T {tail w 2u: slow tail rise, a quarter of the kick-back rate} 240 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -220 0 0 {name=p13 lab=x1}
-C {lab_pin.sym} -20 -250 0 0 {name=p14 lab=INP}
-C {lab_pin.sym} 20 -280 0 0 {name=p15 lab=tail}
-C {lab_pin.sym} 20 -250 0 0 {name=p16 lab=VDD}
-T {l 0.3u: vt 40 mV under min l, wl 2.4 um2 for 2 mV sigma, body at vdd keeps the well off the inputs} 40 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -220 0 0 {name=p17 lab=x2}
-C {lab_pin.sym} 380 -250 0 0 {name=p18 lab=INN}
-C {lab_pin.sym} 420 -280 0 0 {name=p19 lab=tail}
-C {lab_pin.sym} 420 -250 0 0 {name=p20 lab=VDD}
-T {matches m1} 440 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 0 {name=p21 lab=outn}
-C {lab_pin.sym} -20 -100 0 0 {name=p22 lab=outp}
-C {lab_pin.sym} 20 -130 0 0 {name=p23 lab=x1}
-C {lab_pin.sym} 20 -100 0 0 {name=p24 lab=VDD}
-T {l 0.2u trims its mismatch} 40 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -70 0 0 {name=p25 lab=outp}
-C {lab_pin.sym} 380 -100 0 0 {name=p26 lab=outn}
-C {lab_pin.sym} 420 -130 0 0 {name=p27 lab=x2}
-C {lab_pin.sym} 420 -100 0 0 {name=p28 lab=VDD}
-T {matches m3} 440 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 20 0 0 {name=p29 lab=outn}
-C {lab_pin.sym} -20 50 0 0 {name=p30 lab=outp}
-C {lab_pin.sym} 20 80 0 0 {name=p31 lab=VSS}
-C {lab_pin.sym} 20 50 0 0 {name=p32 lab=VSS}
-T {l 0.3u trims its mismatch} 40 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 20 0 0 {name=p33 lab=outp}
-C {lab_pin.sym} 380 50 0 0 {name=p34 lab=outn}
-C {lab_pin.sym} 420 80 0 0 {name=p35 lab=VSS}
-C {lab_pin.sym} 420 50 0 0 {name=p36 lab=VSS}
-T {matches m5} 440 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MR0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 0 {name=p37 lab=x1}
-C {lab_pin.sym} 780 -100 0 0 {name=p38 lab=CLKB}
-C {lab_pin.sym} 820 -70 0 0 {name=p39 lab=VSS}
-C {lab_pin.sym} 820 -100 0 0 {name=p40 lab=VSS}
-T {reset: small, light load on the latch} 840 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -100 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 -130 0 0 {name=p41 lab=x2}
-C {lab_pin.sym} 930 -100 0 0 {name=p42 lab=CLKB}
-C {lab_pin.sym} 970 -70 0 0 {name=p43 lab=VSS}
-C {lab_pin.sym} 970 -100 0 0 {name=p44 lab=VSS}
-T {reset: small, light load on the latch} 990 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 0 {name=p45 lab=outn}
-C {lab_pin.sym} 1080 -100 0 0 {name=p46 lab=CLKB}
-C {lab_pin.sym} 1120 -70 0 0 {name=p47 lab=VSS}
-C {lab_pin.sym} 1120 -100 0 0 {name=p48 lab=VSS}
-T {reset: small, light load on the latch} 1140 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -100 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 -130 0 0 {name=p49 lab=outp}
-C {lab_pin.sym} 1230 -100 0 0 {name=p50 lab=CLKB}
-C {lab_pin.sym} 1270 -70 0 0 {name=p51 lab=VSS}
-C {lab_pin.sym} 1270 -100 0 0 {name=p52 lab=VSS}
-T {reset: small, light load on the latch} 1290 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -270 0 0 {name=p53 lab=setb}
-C {lab_pin.sym} 1380 -300 0 0 {name=p54 lab=outp}
-C {lab_pin.sym} 1420 -330 0 0 {name=p55 lab=VDD}
-C {lab_pin.sym} 1420 -300 0 0 {name=p56 lab=VDD}
-T {inverter: one nand input, fixed load on the output} 1440 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=MNS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -210 0 0 {name=p57 lab=setb}
-C {lab_pin.sym} 1380 -180 0 0 {name=p58 lab=outp}
-C {lab_pin.sym} 1420 -150 0 0 {name=p59 lab=VSS}
-C {lab_pin.sym} 1420 -180 0 0 {name=p60 lab=VSS}
-T {half the p} 1440 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -270 0 0 {name=p61 lab=resetb}
-C {lab_pin.sym} 1580 -300 0 0 {name=p62 lab=outn}
-C {lab_pin.sym} 1620 -330 0 0 {name=p63 lab=VDD}
-C {lab_pin.sym} 1620 -300 0 0 {name=p64 lab=VDD}
-T {inverter: one nand input, fixed load on the output} 1640 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=MNR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -210 0 0 {name=p65 lab=resetb}
-C {lab_pin.sym} 1580 -180 0 0 {name=p66 lab=outn}
-C {lab_pin.sym} 1620 -150 0 0 {name=p67 lab=VSS}
-C {lab_pin.sym} 1620 -180 0 0 {name=p68 lab=VSS}
-T {half the p} 1640 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MPQa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -270 0 0 {name=p69 lab=DOUT}
-C {lab_pin.sym} 1880 -300 0 0 {name=p70 lab=setb}
-C {lab_pin.sym} 1920 -330 0 0 {name=p71 lab=VDD}
-C {lab_pin.sym} 1920 -300 0 0 {name=p72 lab=VDD}
-T {nand2: parallel p 1u} 1940 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -300 0 0 {name=MPQb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 -270 0 0 {name=p73 lab=DOUT}
-C {lab_pin.sym} 2030 -300 0 0 {name=p74 lab=qb}
-C {lab_pin.sym} 2070 -330 0 0 {name=p75 lab=VDD}
-C {lab_pin.sym} 2070 -300 0 0 {name=p76 lab=VDD}
-T {nand2: parallel p 1u, drives DOUT} 2090 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -150 0 0 {name=MNQa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -180 0 0 {name=p77 lab=DOUT}
-C {lab_pin.sym} 1880 -150 0 0 {name=p78 lab=setb}
-C {lab_pin.sym} 1920 -120 0 0 {name=p79 lab=nQ}
-C {lab_pin.sym} 1920 -150 0 0 {name=p80 lab=VSS}
-T {nand2: series n 1u} 1940 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -30 0 0 {name=MNQb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -60 0 0 {name=p81 lab=nQ}
-C {lab_pin.sym} 1880 -30 0 0 {name=p82 lab=qb}
-C {lab_pin.sym} 1920 0 0 0 {name=p83 lab=VSS}
-C {lab_pin.sym} 1920 -30 0 0 {name=p84 lab=VSS}
-T {nand2: series n 1u} 1940 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MPQBa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -270 0 0 {name=p85 lab=qb}
-C {lab_pin.sym} 2280 -300 0 0 {name=p86 lab=resetb}
-C {lab_pin.sym} 2320 -330 0 0 {name=p87 lab=VDD}
-C {lab_pin.sym} 2320 -300 0 0 {name=p88 lab=VDD}
-T {nand2: parallel p 1u} 2340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -300 0 0 {name=MPQBb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2470 -270 0 0 {name=p89 lab=qb}
-C {lab_pin.sym} 2430 -300 0 0 {name=p90 lab=DOUT}
-C {lab_pin.sym} 2470 -330 0 0 {name=p91 lab=VDD}
-C {lab_pin.sym} 2470 -300 0 0 {name=p92 lab=VDD}
-T {nand2: parallel p 1u, drives DOUT} 2490 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -150 0 0 {name=MNQBa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 -180 0 0 {name=p93 lab=qb}
-C {lab_pin.sym} 2280 -150 0 0 {name=p94 lab=resetb}
-C {lab_pin.sym} 2320 -120 0 0 {name=p95 lab=nQB}
-C {lab_pin.sym} 2320 -150 0 0 {name=p96 lab=VSS}
-T {nand2: series n 1u} 2340 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -30 0 0 {name=MNQBb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 -60 0 0 {name=p97 lab=nQB}
-C {lab_pin.sym} 2280 -30 0 0 {name=p98 lab=DOUT}
-C {lab_pin.sym} 2320 0 0 0 {name=p99 lab=VSS}
-C {lab_pin.sym} 2320 -30 0 0 {name=p100 lab=VSS}
-T {nand2: series n 1u} 2340 -50 0 0 0.2 0.2 {}
+T {clock buffers} -1040 -310 0 0 0.3 0.3 {}
+T {first stage: integrating preamplifier} -200 -450 0 0 0.3 0.3 {}
+T {second stage: latch} 280 -450 0 0 0.3 0.3 {}
+T {nand sr latch, DOUT set by setb low} 860 -450 0 0 0.3 0.3 {}
+T {tail w 1.7u l 0.5u: about 45 uA at ss, sets the pair
+near weak inversion at 0.05 V, so the pair keeps its gain} 40 -400 0 0 0.2 0.2 {}
+T {pair w 10u l 0.3u, 4 fingers: 3 um2 for 1.3 mV sigma,
+low vt at l 0.3u for headroom at 0.41 V, fingers halve
+the drain and tail junctions, body at VDD} -420 -300 0 0 0.2 0.2 {}
+T {d1, d2 reset low: small, light load on the integrating nodes} -330 -20 0 0 0.2 0.2 {}
+T {inputs w 2u l 0.5u: nmos vt mismatch
+over the first stage gain, and no current
+until d1, d2 pass vt, so no crowbar} 140 40 0 0 0.2 0.2 {}
+T {latch n w 1u l 0.3u, p w 1u l 0.3u:
+l above minimum against the 2 nm l spread} 680 -150 0 0 0.2 0.2 {}
+T {reset high: both outputs high hold the nand latch} 640 -330 0 0 0.2 0.2 {}
+T {o-driven nmos at the bottom of each stack,
+so the load on setb and resetb does not
+depend on the stored state} 860 60 0 0 0.2 0.2 {}
+T {p 1u, n 0.5u: tail and two reset gates} -760 -20 0 0 0.2 0.2 {}
+N -1060 -150 -1020 -150 {}
+N -1000 -200 -1020 -200 {}
+N -1020 -200 -1020 -150 {}
+N -1020 -150 -1020 -100 {}
+N -1020 -100 -1000 -100 {}
+N -960 -170 -960 -150 {}
+N -960 -150 -960 -130 {}
+N -960 -150 -880 -150 {}
+N -860 -200 -880 -200 {}
+N -880 -200 -880 -150 {}
+N -880 -150 -880 -100 {}
+N -880 -100 -860 -100 {}
+N -820 -170 -820 -150 {}
+N -820 -150 -820 -130 {}
+N -820 -150 -780 -150 {}
+N -680 -170 -680 -150 {}
+N -680 -150 -680 -130 {}
+N -720 -200 -740 -200 {}
+N -740 -200 -740 -150 {}
+N -740 -150 -740 -100 {}
+N -740 -100 -720 -100 {}
+N -780 -150 -740 -150 {}
+N -680 -150 -640 -150 {}
+N -640 -150 -600 -150 {}
+N -600 -200 -580 -200 {}
+N -600 -200 -600 -150 {}
+N -600 -150 -600 -100 {}
+N -600 -100 -580 -100 {}
+N -540 -170 -540 -150 {}
+N -540 -150 -540 -130 {}
+N -540 -150 -500 -150 {}
+N 20 -300 20 -280 {}
+N -40 -280 20 -280 {}
+N 20 -280 80 -280 {}
+N -40 -280 -40 -260 {}
+N 80 -280 80 -260 {}
+N -140 -230 -80 -230 {}
+N 120 -230 180 -230 {}
+N -40 -200 -40 -150 {}
+N -40 -150 -40 -100 {}
+N 80 -200 80 -150 {}
+N 80 -150 80 -100 {}
+N 400 -200 400 -180 {}
+N 400 -180 400 -160 {}
+N 600 -200 600 -180 {}
+N 600 -180 600 -160 {}
+N 400 -100 400 -80 {}
+N 400 -80 400 -60 {}
+N 600 -100 600 -80 {}
+N 600 -80 600 -60 {}
+N 440 -230 460 -230 {}
+N 460 -230 460 -200 {}
+N 460 -200 460 -130 {}
+N 460 -130 440 -130 {}
+N 560 -230 540 -230 {}
+N 540 -230 540 -160 {}
+N 540 -160 540 -130 {}
+N 540 -130 560 -130 {}
+N 460 -200 600 -200 {}
+N 540 -160 400 -160 {}
+N 320 -200 400 -200 {}
+N 600 -200 680 -200 {}
+N 920 -200 920 -180 {}
+N 920 -180 960 -180 {}
+N 960 -200 960 -180 {}
+N 920 -180 920 -160 {}
+N 920 -100 920 -80 {}
+N 920 -80 920 -70 {}
+N 960 -180 1040 -180 {}
+N 1170 -200 1170 -180 {}
+N 1170 -180 1210 -180 {}
+N 1210 -200 1210 -180 {}
+N 1170 -180 1170 -160 {}
+N 1170 -100 1170 -80 {}
+N 1170 -80 1170 -70 {}
+N 1210 -180 1260 -180 {}
+T {p 0.5u, n 0.3u: two stages square up
+the slow CMPCLK edge of the phase
+generator's nor, so the tail and the
+resets switch together} -1040 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -980 -200 0 0 {name=MPCA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -960 -230 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} -960 -200 0 1 {name=l73 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -980 -100 0 0 {name=MNCA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -960 -70 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} -960 -100 0 1 {name=l75 lab=VSS}
+C {lab_wire.sym} -920 -150 0 0 {name=l76 lab=clka}
+C {sg13g2_pr/sg13_lv_pmos.sym} -840 -200 0 0 {name=MPCB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 -230 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} -820 -200 0 1 {name=l78 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -840 -100 0 0 {name=MNCB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -820 -70 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} -820 -100 0 1 {name=l80 lab=VSS}
+C {lab_wire.sym} -800 -150 0 0 {name=l81 lab=clkd}
+C {iopin.sym} -1060 -150 0 1 {name=p1 lab=CMPCLK}
+C {iopin.sym} -140 -230 0 1 {name=p2 lab=INP}
+C {iopin.sym} 180 -230 0 0 {name=p3 lab=INN}
+C {iopin.sym} 1040 -180 0 0 {name=p4 lab=DOUT}
+C {iopin.sym} -780 -400 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -780 -370 0 1 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 -230 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -680 -200 0 1 {name=l2 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -100 0 0 {name=MNC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 -70 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -680 -100 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} -640 -150 3 1 {name=l5 lab=clkb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -200 0 0 {name=MPC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -540 -230 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} -540 -200 0 1 {name=l7 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 -100 0 0 {name=MNC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -540 -70 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} -540 -100 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} -500 -150 0 1 {name=l10 lab=clk2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -330 0 0 {name=M0 l=0.5u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -360 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 20 -330 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} -20 -330 0 0 {name=l13 lab=clkb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -230 0 0 {name=M1 l=0.3u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 -230 0 1 {name=l14 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -230 0 1 {name=M2 l=0.3u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -230 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} -40 -150 0 0 {name=l16 lab=d1}
+C {lab_pin.sym} 80 -150 0 1 {name=l17 lab=d2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -70 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -70 0 0 {name=l18 lab=clkb}
+C {lab_pin.sym} -40 -40 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} -40 -70 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -70 0 1 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -70 0 1 {name=l21 lab=clkb}
+C {lab_pin.sym} 80 -40 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 80 -70 0 0 {name=l23 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -230 0 1 {name=M7 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 -260 0 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 400 -230 0 0 {name=l25 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -230 0 0 {name=M8 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 -260 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 600 -230 0 1 {name=l27 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 1 {name=M5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -130 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -30 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -30 0 0 {name=l30 lab=d1}
+C {lab_pin.sym} 400 0 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 400 -30 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -30 0 1 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -30 0 1 {name=l33 lab=d2}
+C {lab_pin.sym} 600 0 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 600 -30 0 0 {name=l35 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -230 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -230 0 0 {name=l36 lab=clk2}
+C {lab_pin.sym} 320 -260 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 320 -230 0 1 {name=l38 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -230 0 1 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l39 lab=clk2}
+C {lab_pin.sym} 680 -260 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 680 -230 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 400 -180 0 0 {name=l42 lab=resetb}
+C {lab_pin.sym} 600 -180 0 1 {name=l43 lab=setb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -230 0 0 {name=MPQA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -230 0 0 {name=l44 lab=setb}
+C {lab_pin.sym} 920 -260 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 920 -230 0 1 {name=l46 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -230 0 1 {name=MPQB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 1 {name=l47 lab=qb}
+C {lab_pin.sym} 960 -260 0 0 {name=l48 lab=VDD}
+C {lab_pin.sym} 960 -230 0 0 {name=l49 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -130 0 0 {name=MNQA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -130 0 0 {name=l50 lab=qb}
+C {lab_pin.sym} 920 -130 0 1 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -40 0 0 {name=MNQB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -40 0 0 {name=l52 lab=setb}
+C {lab_pin.sym} 920 -10 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 920 -40 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -230 0 0 {name=MPBA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1130 -230 0 0 {name=l55 lab=resetb}
+C {lab_pin.sym} 1170 -260 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 1170 -230 0 1 {name=l57 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 -230 0 1 {name=MPBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1250 -230 0 1 {name=l58 lab=DOUT}
+C {lab_pin.sym} 1210 -260 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 1210 -230 0 0 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -130 0 0 {name=MNBA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1130 -130 0 0 {name=l61 lab=DOUT}
+C {lab_pin.sym} 1170 -130 0 1 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -40 0 0 {name=MNBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1130 -40 0 0 {name=l63 lab=resetb}
+C {lab_pin.sym} 1170 -10 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 1170 -40 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1260 -180 0 1 {name=l66 lab=qb}
+C {lab_pin.sym} 20 -280 0 1 {name=l67 lab=tail}
+C {lab_pin.sym} 400 -80 0 0 {name=l68 lab=x1}
+C {lab_pin.sym} 600 -80 0 1 {name=l69 lab=x2}
+C {lab_pin.sym} 920 -80 0 1 {name=l70 lab=nq}
+C {lab_pin.sym} 1170 -80 0 1 {name=l71 lab=nqb}

@@ -102,23 +102,28 @@ def search_inputs(trip):
     return inputs
 
 
-def comparator_wave(inputs, trips, delays, lose_low=False, flipped=()):
-    """Clock rises at 12 ns and every 20 ns after. Inputs step in mid-reset, DOUT follows the trip points."""
-    rises = [12e-9 + 20e-9 * n for n in range(9)]
-    common = {"low": 0.05, "high": 0.41}
+def comparator_wave(inputs, trips, delays, lose_low=False, flipped=(), clear=-30e-3):
+    """Clock rises at 12 ns and every 20 ns after: nine cycles at 0.05 V, a clearing cycle, nine at 0.41 V.
+    Inputs step in mid-reset, and DOUT follows the trip points."""
+    rises = [12e-9 + 20e-9 * n for n in range(19)]
+    modes = ["low"] * 9 + ["clear"] + ["high"] * 9
+    common = {"low": 0.05, "clear": 0.41, "high": 0.41}
+    differences = inputs["low"] + [clear] + inputs["high"]
+    trips = dict(trips, clear=trips["high"])
     events = []
     for n, rise in enumerate(rises):
-        for mode in ("low", "high"):
-            decision = 1 if inputs[mode][n] > trips[mode] else 0
-            if (mode, n) in flipped:
-                decision = 1 - decision
-            delay = delays[mode][decision] if n < 2 else 0.6e-9
-            events.append((rise, mode, decision, rise + EDGE / 2 + delay))
-    times = {0.0, 180e-9}
+        mode = modes[n]
+        index = n if n < 9 else n - 10
+        decision = 1 if differences[n] > trips[mode] else 0
+        if (mode, index) in flipped:
+            decision = 1 - decision
+        delay = delays[mode][decision] if mode != "clear" and index < 2 else 0.6e-9
+        events.append((rise, decision, rise + EDGE / 2 + delay))
+    times = {0.0, 380e-9}
     for rise in rises:
         times.update([rise - 8e-9, rise - 8e-9 + EDGE, rise, rise + EDGE, rise + 7e-9, rise + 7e-9 + EDGE,
                       rise + 9e-9, rise + 15e-9])
-    for _, _, _, change in events:
+    for _, _, change in events:
         times.update([change - EDGE / 2, change + EDGE / 2])
     times = sorted(time for time in times if time >= 0)
 
@@ -131,18 +136,18 @@ def comparator_wave(inputs, trips, delays, lose_low=False, flipped=()):
                 level = VDD * (up - down)
         return level
 
-    def line(mode, time):
-        difference = inputs[mode][0]
-        for rise, value in zip(rises, inputs[mode]):
+    def line(time):
+        level = common["low"] + differences[0], common["low"]
+        for n, rise in enumerate(rises):
             if time >= rise - 8e-9 + EDGE:
-                difference = value
-        return common[mode] + difference, common[mode]
+                level = common[modes[n]] + differences[n], common[modes[n]]
+        return level
 
-    def dout(mode, time):
+    def dout(time):
         previous = 0
         level = 0.0
-        for rise, event_mode, decision, change in events:
-            if event_mode != mode or time < change - EDGE / 2:
+        for rise, decision, change in events:
+            if time < change - EDGE / 2:
                 continue
             fraction = min(1.0, (time - change + EDGE / 2) / EDGE)
             level = VDD * (previous + (decision - previous) * fraction)
@@ -151,14 +156,7 @@ def comparator_wave(inputs, trips, delays, lose_low=False, flipped=()):
             previous = decision
         return level
 
-    rows = []
-    for time in times:
-        row = [time, clock(time)]
-        for mode in ("low", "high"):
-            inp, inn = line(mode, time)
-            row += [inp, inn, dout(mode, time)]
-        rows.append(row)
-    return rows
+    return [[time, clock(time), *line(time), dout(time)] for time in times]
 
 
 def searched(trips, delays, **options):
@@ -182,11 +180,15 @@ def comparator_cases():
     write("comparator_disordered", "comparator_wave.txt",
           searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high, flipped={("low", 5)}))
 
+    # the clearing cycle at 0.41 V decides high, so the first delay cycle there has no rising edge
+    write("comparator_not_cleared", "comparator_wave.txt",
+          searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high, clear=5e-3))
+
     write("comparator_garbled", "comparator_wave.txt",
           searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high)[:40])
     path = os.path.join(HERE, "comparator_garbled", "comparator_wave.txt")
     with open(path, "a") as handle:
-        handle.write(" 9.0e-08 1.2 0.05 0.05 x.y\n")
+        handle.write(" 9.0e-08 1.2 9.0e-08 0.05 9.0e-08 0.05 9.0e-08 x.y\n")
 
 
 if __name__ == "__main__":
