@@ -7,7 +7,7 @@ GENERATED := benches/column_drive.spice benches/*.vec
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 TRANSFER := build/signoff/porcim.sim.levels/spec/levels/tt
 
-.PHONY: all build netlist layout generated test check signoff transfer ramp-sweep history crossings clean
+.PHONY: all build netlist layout generated packages test check signoff transfer ramp-sweep history crossings clean
 
 all: transfer
 
@@ -46,8 +46,12 @@ build/porcim_function.so: rtl/porcim_seq.sv benches/porcim_function.sv
 	cd build/verilator && ngspice vlnggen -- -sv porcim_function.v porcim_seq.v > vlnggen.log 2>&1
 	cp build/verilator/porcim_function.so $@
 
+# the python packages that the plots and tests import, installed where they are missing
+packages:
+	python3 -c "import matplotlib, pytest" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check pytest matplotlib
+
 # the 17-level transfer at typical
-transfer: build
+transfer: packages build
 	signoff sim signoff/porcim.toml levels --corner tt --samples 0
 	python3 scripts/plot_levels.py benches/levels.vec $(TRANSFER)/levels.txt build/transfer_tt.png
 
@@ -63,7 +67,7 @@ history: build
 crossings: build
 	python3 scripts/crossings.py -j $(shell nproc)
 
-test: build
+test: packages build
 	python3 -m pytest -q tests
 
 signoff: build

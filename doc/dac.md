@@ -20,14 +20,14 @@ VTH carries a replica of the column line, so that the comparator's kick-back cha
 
 | device | size | reason |
 |---|---|---|
-| R[63:0] | rppd w 4 um, l 1 um (82 ohm) | 5.27 kOhm in all sets 0.67 pJ a cycle and the settling time constant |
+| R[63:0] | rppd w 4 um, l 1.63 um (123 ohm) | 7.89 kOhm in all sets 0.50 pJ a cycle and the settling time constant |
 | MA[63:0] | w 4 um, l 0.5 um | passes 0.45 V at ss and sf, narrow to keep junction capacitance off the taps |
 | MB[7:0] | w 8 um, l 0.5 um | passes 0.45 V, wider because only eight junctions load the units node |
 | C[13:0] | cap_cmim 4 um by 4 um | with the MB junctions, replica of the 16 line units |
 | MS[15:0] | w 0.3 um, l 0.5 um, gate on the share node | the line's share switches, on |
 | MD[1:0] | w 0.3 um, l 0.5 um, gate at VSS | the end dummies' share switches, off |
 | MRS | w 2 um, l 0.13 um, gate at VSS | the line reset switch, off |
-| CW | cap_cmim 4.5 um by 4.5 um (32 fF) | the line's wiring |
+| CW | cap_cmim 5.3 um by 5.3 um (43 fF) | the line's extracted wiring (22.6 fF) and its trim capacitor (20.6 fF) |
 | MPS | p w 2 um, l 0.13 um, gate at VSS | the sequencer's SH pull-up, on |
 | CS | cap_cmim 3.8 um by 3.8 um (22 fF) | the SH wiring |
 | decoder NAND3 | p 0.6 um, n 0.9 um, l 0.13 um | n wider for the stack of three |
@@ -37,11 +37,11 @@ VTH carries a replica of the column line, so that the comparator's kick-back cha
 
 ## Hand calculations
 
-A unit is 70e-6/w + 260 l/(w + 6 nm) = 82.4 ohm, so the string is 5.27 kOhm. With the bench's 0.995 kOhm source, the string current is 0.5 V / 6.27 kOhm = 79.8 uA and vref_i is 0.420 V. The string energy is vref_i times the current times 20 ns, 0.67 pJ at tt, inside the 0.5 to 0.9 pJ share of the energy budget. A tap step is vref_i/64 = 6.57 mV, so 0.1 of a level step (2.5 mV) is about 0.4 tap steps.
+A unit is 70e-6/w + 260 l/(w + 6 nm) = 123.3 ohm, so the string is 7.89 kOhm. With the bench's 0.995 kOhm source, the string current is 0.5 V / 8.89 kOhm = 56.3 uA and vref_i is 0.444 V. The string energy is vref_i times the current times 20 ns, 0.50 pJ at tt. A tap step is vref_i/64 = 6.94 mV, so 0.1 of a level step (2.3 mV) is about a third of a tap step. The first string (l 1 um, 5.27 kOhm) drew 79.8 uA and 0.67 pJ, and the longer units took the column's energy under 2 pJ (see the column note).
 
-The worst Thevenin resistance is near mid-scale: (2.64 k + 1 k) in parallel with 2.64 k gives 1.53 kOhm, and the two switches add about 0.7 kOhm at 0.21 V at tt. The measured low-frequency impedance at VTH is 2.29 kOhm at code 32 at tt. The settling tail is slower than this resistance times the 0.52 pF on VTH (1.2 ns) because the seven other group buses, about 60 fF each, hang on taps of the same string. The AC pole of the VTH impedance gives the time constants below, and the settling time is the time constant times ln(step / 2.5 mV). They were measured with the sixteen units directly on VTH, before the line replica.
+The worst Thevenin resistance is near mid-scale: (3.94 k + 1 k) in parallel with 3.94 k gives 2.19 kOhm, and the two switches add about 0.7 kOhm at 0.22 V at tt. With the first string the measured low-frequency impedance at VTH was 2.29 kOhm at code 32 at tt, against 1.53 kOhm by hand. The settling tail is slower than this resistance times the 0.52 pF on VTH (1.2 ns) because the seven other group buses, about 60 fF each, hang on taps of the same string. The AC pole of the VTH impedance gives the time constants below, and the settling time is the time constant times ln(step / 2.5 mV). They were measured with the sixteen units directly on VTH, before the line replica.
 
-The sixteen replica share switches in parallel are about 370 Ohm at 0.05 V and 625 Ohm at 0.39 V (tt), as on the line, so VTH follows the units node within about 30 ps. In an AC test at 10 GHz, VTH shows about 45 fF against about 55 fF on CL (tt and ss), and its resistive part matches the line's to 5 %. The trim was set by the comparator testbench, whose trip point moves by 0.1 to 0.25 mV per fF on VTH, and the 32 fF that it settled on equals the line's estimated wiring.
+The sixteen replica share switches in parallel are about 370 Ohm at 0.05 V and 625 Ohm at 0.39 V (tt), as on the line, so VTH follows the units node within about 30 ps. In an AC test at 10 GHz, VTH shows about 45 fF against about 55 fF on CL (tt and ss), and its resistive part matches the line's to 5 %. The trim was first set by the comparator testbench, whose trip point moves by 0.1 to 0.25 mV per fF on VTH, and the 32 fF that it settled on equalled the line's estimated wiring. CW now equals the drawn line's extracted wiring plus the line's trim capacitor.
 
 | code | corner | time constant | step | estimated settling |
 |---|---|---|---|---|
@@ -59,17 +59,17 @@ The dac testbench sweeps the 64 codes in DC and then steps the code in a transie
 | figure | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ff, 1.32 V, 85 C | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
 | monotonic | 1 | 1 | 1 | 1 |
-| tap 63 | 414.0 mV | 413.4 mV | 414.3 mV | 412.5 mV |
-| tap step, mean | 6.571 mV | 6.562 mV | 6.569 mV | 6.548 mV |
-| tap step, min to max | 6.566 to 6.573 mV | 6.562 to 6.562 mV | 6.371 to 6.632 mV | 6.526 to 6.554 mV |
-| vref_i | 420.6 mV | 420.0 mV | 420.7 mV | 419.1 mV |
-| string current | 79.8 uA | 73.8 uA | 87.3 uA | 73.9 uA |
-| string energy | 0.672 pJ | 0.620 pJ | 0.735 pJ | 0.619 pJ |
-| settling, 0 to 63 | 6.21 ns | 8.22 ns | 5.45 ns | 9.52 ns |
-| settling, 63 to 0 | 2.09 ns | 2.56 ns | 2.07 ns | 3.50 ns |
-| settling, 0 to 32 | 6.95 ns | 8.15 ns | 6.22 ns | 8.91 ns |
+| tap 63 | 437.0 mV | 436.8 mV | 437.1 mV | 436.5 mV |
+| tap step, mean | 6.937 mV | 6.933 mV | 6.931 mV | 6.927 mV |
+| tap step, min to max | 6.930 to 6.939 mV | 6.933 to 6.933 mV | 6.682 to 7.011 mV | 6.902 to 6.935 mV |
+| vref_i | 443.9 mV | 443.7 mV | 443.8 mV | 443.4 mV |
+| string current | 56.3 uA | 51.9 uA | 61.9 uA | 51.7 uA |
+| string energy | 0.500 pJ | 0.460 pJ | 0.549 pJ | 0.459 pJ |
+| settling, 0 to 63 | 7.01 ns | 9.38 ns | 6.12 ns | 10.77 ns |
+| settling, 63 to 0 | 2.30 ns | 2.76 ns | 2.29 ns | 3.72 ns |
+| settling, 0 to 32 | 9.52 ns | 11.13 ns | 8.44 ns | 11.94 ns |
 
-Every figure comes from the schematic, with the mismatch samples off (signoff sim, dac bench, reltol 1e-4). Settling is timed from the 50 % point of the first TH edge. The replica made the settling about 0.3 ns slower than with the sixteen units directly on VTH (5.94, 7.88 and 5.16 ns from 0 to 63 at tt, ss and ff), and at ss and 85 C it leaves about 0.5 ns before a CMPCLK at 10 ns. At ff and 85 C the off switches leak enough to lift tap 0 to 0.44 mV and to spread the tap steps by 4 %, which leaves the taps monotonic.
+Every figure comes from the schematic DAC and comparator, with the mismatch samples off (signoff sim, dac bench, runs dac_c and dac_ss85, with the deck's reltol). Settling is timed from the 50 % point of the first TH edge. The 7.89 kOhm string settles 1.5 to 3 ns more slowly than the first one (6.95, 8.15 and 6.22 ns from 0 to 32 at tt, ss and ff), and at ss and 85 C the 0 to 32 step leaves about 4 ns before a CMPCLK at 16 ns. In the column the code changes at the CLK rise, and the cycle bench steps it from the far end of the range in the measured cycle. At ff and 85 C the off switches leak enough to lift tap 0 to 0.46 mV and to spread the tap steps by 5 %, which leaves the taps monotonic.
 
 ## Design failures
 
@@ -79,8 +79,8 @@ A first cut used 12 um switches at both levels and a 6.4 kOhm string. It settled
 
 The first DC testbench solved one operating point for each code. Every point needed gmin stepping and the run took 2.5 minutes. The Gray-code sweep with quarter steps brought it to about 18 s.
 
-The mismatch run of the dac testbench (30 samples at ss, 1.08 V, at 0 C and at 85 C) was made before the line replica and gave monotonic taps in all 60 samples. Tap 63 lay between 411.8 and 414.4 mV and the smallest tap step was 6.38 mV. The settling after the 0 to 63 step grew to 9.04 to 9.26 ns at 85 C, close to the 10 ns allowed before CMPCLK, because the switches and the string are both more resistive when hot.
+The mismatch run of the dac testbench (30 samples at ss, 1.08 V, at 0 C and at 85 C) was first made before the line replica and the longer string units, and gave monotonic taps in all 60 samples. CI repeats it with the present DAC for the dac_monotonic row, and the README gives that run. Tap 63 lay between 411.8 and 414.4 mV and the smallest tap step was 6.38 mV. The settling after the 0 to 63 step grew to 9.04 to 9.26 ns at 85 C, close to the 10 ns allowed before CMPCLK, because the switches and the string are both more resistive when hot.
 
 ## Not run
 
-The settling was not run at sf or fs, nor with the comparator clocked, so kick-back during the comparison is not part of the settling figures. The mismatch run was not repeated with the line replica. The replica is matched to the estimated CL and SH wiring of the schematic, not to an extraction. The decoder's switching energy was not measured.
+The settling was not run at sf or fs, nor with the comparator clocked, so kick-back during the comparison is not part of the settling figures. The SH wiring capacitor (22 fF) is the schematic's estimate, against 22.7 fF extracted on the drawn array's SH, and was not changed. The decoder's switching energy was not measured on its own.
