@@ -2,7 +2,7 @@
 
 ## Design
 
-The bitcell is a 6T store with a two-device read selector. M7 passes the row's activation line AL to D while Q is high (weight 1), and M8 pulls D to ground while QB is high. One of the two is always on, so D is driven at every time, including the CS ramp. D drives the drain of one compute switch MC, which charges a 25 fF unit capacitor.
+The bitcell is a 6T store with a two-device read selector. M7 passes the row's activation line AL to D while Q is high (weight 1), and M8 pulls D to ground while QB is high. One of the two is always on, so D is driven at every time, including the CS ramp. D drives the drain of one compute switch MC, which charges a 24.6 fF unit capacitor (C_u, cap_cmim 4 um by 4 um).
 
 The row driver buffers A twice. The buffered level drives the gate of the long-channel pull-up MPU from vref to AL, and the inverted level drives the pull-down MPD. No gate is above VDD. WL is the AND of WLS and WLP, built from a NAND and an inverter.
 

@@ -24,7 +24,7 @@ The array (netlist/porcim_carray.spice) has the ports D0 to D15, CL, CS, SH, RST
 | MS | w 0.3 um, l 0.5 um | passes vref at ss, small channel charge onto CL |
 | reset | w 2 um, l 0.13 um | clears the line (about 0.45 pF) in about 2 ns, gate RSTL |
 
-The unit pitch is 7 um, so the 18 cells span 126 um. Until the column simulates the drawn array, its wire loads are cparasitic capacitors of 22 fF on CS and on SH and 32 fF on CL, kept in their own subcircuit (porcim_carray_wires in netlist/porcim_carray_wires.spice) and placed beside every instance of the array, so that porcim_carray itself holds devices only and can be compared with its layout. The threshold DAC's replica of the line capacitance must follow C_u and the CL load if either changes.
+The unit pitch is 7 um, so the 18 cells span 126 um. netlist/porcim_carray.spice holds the array's devices only, so that it can be compared with its layout, and every bench simulates the array as its capacitance extraction. The threshold DAC's replica of the line capacitance must follow C_u and the CL load if either changes.
 
 ## Layout
 
@@ -56,7 +56,7 @@ D enters each cell from the lower edge on Metal1, under the gate lines. CS and S
 | SH | 22.7 fF | 20.2 fF | 1.4 fF to CS |
 | T (each unit) | 1.9 fF | 1.3 fF | 0.23 fF to each neighbouring T |
 
-CS couples 0.011 fF and SH 0.016 fF into each T, against 0.17 fF of gate overlap in MC. CL carries about 10 fF less than its estimate, so the DAC's replica (32 fF for the line wiring) must be matched again. CS carries 7 fF more than its estimate, because the compute switch's gate stub crosses under SH and two ground lines.
+CS couples 0.011 fF and SH 0.016 fF into each T, against 0.17 fF of gate overlap in MC. CL carries about 10 fF less than the schematic's 32 fF estimate. The column adds a 20.6 fF trim capacitor on CL for the range margin (see the column note), and the DAC's replica carries the 43 fF of both. CS carries 7 fF more than its estimate, because the compute switch's gate stub crosses under SH and two ground lines.
 
 ### Verification
 
