@@ -102,8 +102,8 @@ xn out in vss vss sg13_lv_nmos w=0.3u l=0.13u
 .option rshunt=1e12
 
 * trap rang point to point after the decisions and stopped with timestep too small in 3 of 60 ss mismatch
-* samples, and gear stopped in 3 others. xmu 0.45 damps the ringing and a 0.1 ns step cap ran all six
-.option method=trap xmu=0.45
+* samples, and gear stopped in 3 others. the project's xmu of 0.45 damps the ringing, and with the 0.1 ns
+* step cap of the tran line all six ran
 
 * latch starts low, so the first decision is a rising one
 .ic v(dout)=0 v(xcmp.qb)={vdd}
