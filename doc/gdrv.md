@@ -23,7 +23,7 @@ The schematic (xschem/porcim_gdrv.sch) is drawn with wires and a symbol, from th
 | MI2P, MI2N | 1/0.13 um, 0.5/0.13 um | drives the pull-up, the ramp switch and the timer |
 | MUP | 3/0.13 um | CS rises in about 0.3 ns |
 | MBE | 2/0.13 um | enables the bias while CS is high, drop well below that of RB |
-| RB | rppd 0.5 um by 200 um, about 103 kOhm | sets the bias current, about 6 uA at tt by hand |
+| RB | rppd 0.5 um by 130 um, about 67 kOhm | sets the bias current, about 10 uA at tt by hand |
 | MB | 1/2 um | long diode, low saturation voltage and good matching |
 | MDS | 0.6/0.13 um | samples the mirror gate, opens at the CSF rise |
 | MR | 6/2 um | six times the bias current into CS |
@@ -47,22 +47,22 @@ The testbench showed two effects beyond eq. 8. The units opening at vref return 
 
 ## Ramp sweep
 
-`make ramp-sweep` sweeps the ramp current by the length of RB with scripts/ramp_sweep.py, which runs the pedestal bench through signoff sim on the schematics. The ramp rate is taken between 0.7 and 0.3 V of CS in the ground run, and the turn-off time from the CSF edge to CS at 0.05 V. At ss the vref units step more negatively than the ground units and at ff less, and the sweep reports the magnitude. Last run: the present gdrv, with the sampled bias and the replica hold timer.
+`make ramp-sweep` sweeps the ramp current by the length of RB with scripts/ramp_sweep.py, which runs the pedestal bench through signoff sim. The pedestal bench runs the whole column, so vref_i hangs on the threshold string and the phase generator's CS-low detector loads CS. The ramp rate is taken between 0.7 and 0.3 V of CS in the ground run, and the turn-off time from the CSF edge to CS at 0.05 V. At ss the vref units step more negatively than the ground units and at ff less, and the sweep reports the magnitude. Last run: the present column with the drawn array's extraction, the 7.89 kOhm string and the two-stage comparator (runs rs_ss and rs_ff).
 
 | corner | RB l (um) | ramp (V/ns) | turn-off (ns) | vref step (mV) | ground step (mV) | pedestal (LSB) |
 |---|---|---|---|---|---|---|
-| ss | 90 | 0.988 | 1.54 | -10.71 | -19.18 | 0.271 |
-| ss | 130 | 0.905 | 1.64 | -10.71 | -18.58 | 0.252 |
-| ss | 180 | 0.843 | 1.74 | -10.72 | -18.07 | 0.235 |
-| ss | 260 | 0.755 | 1.90 | -10.72 | -17.25 | 0.209 |
-| ss | 380 | 0.625 | 2.20 | -10.73 | -15.84 | 0.164 |
-| ff | 90 | 1.652 | 0.95 | -32.50 | -29.62 | 0.092 |
-| ff | 130 | 1.476 | 1.05 | -32.34 | -28.03 | 0.138 |
-| ff | 180 | 1.307 | 1.17 | -32.10 | -26.29 | 0.186 |
-| ff | 260 | 1.103 | 1.37 | -31.62 | -23.84 | 0.249 |
-| ff | 380 | 0.884 | 1.66 | -30.84 | -20.91 | 0.318 |
+| ss | 90 | 0.685 | 2.07 | -9.81 | -14.94 | 0.186 |
+| ss | 130 | 0.662 | 2.13 | -9.80 | -14.72 | 0.178 |
+| ss | 180 | 0.634 | 2.23 | -9.79 | -14.42 | 0.168 |
+| ss | 260 | 0.579 | 2.42 | -9.78 | -13.81 | 0.146 |
+| ss | 380 | 0.469 | 2.88 | -9.74 | -12.38 | 0.096 |
+| ff | 90 | 1.417 | 0.97 | -27.44 | -27.05 | 0.014 |
+| ff | 130 | 1.212 | 1.07 | -27.14 | -25.26 | 0.068 |
+| ff | 180 | 1.023 | 1.22 | -26.76 | -23.14 | 0.131 |
+| ff | 260 | 0.845 | 1.45 | -25.93 | -20.34 | 0.202 |
+| ff | 380 | 0.664 | 1.81 | -24.58 | -17.39 | 0.260 |
 
-The ss and ff curves cross near RB = 200 um, which was kept.
+At the same RB the ramp is 18 to 27 % slower than on the first, unloaded bench, with the detector on CS and the string on vref_i. The two curves cross near RB = 210 um at about 0.16 LSB. RB = 130 um was chosen instead, because it leaves ss at 0.178 LSB, inside the 0.2 LSB margin, and turns off 0.15 ns sooner at ss, where the cycle is tightest. One resistor therefore serves both corners, and no tracking bias was needed.
 
 ## Results
 
@@ -85,6 +85,10 @@ The first ramps, near the eq. 8 rate for ss and run with scratch stand-ins for t
 The first timer (10 kOhm and 55 fF) enabled the hold 0.9 ns after the fall began, which cut the ramp short and turned the ground units' opening into an abrupt one. The timer was lengthened to about 4 ns, and later replaced by the replica of the ramp, which tracks the ramp over corners.
 
 The bias resistor first conducted all cycle, and with the earlier timer's 10 x 10 um cap_cmim the block spent about 0.49 pJ a cycle at tt. Sampling the mirror gate and the small replica timer brought it to 0.20 pJ (phase bench).
+
+## Planted faults
+
+tests/faults/gdrv_mirror_length.patch draws the ramp mirror MR at the minimum length of 0.13 um instead of 2 um. signoff applies it to a copy, remakes the netlists and runs the pedestal row, which must fail. It was caught at fs (0.285 LSB). A second slip, the bias resistor entered as 13 um instead of 130 um (tests/faults/gdrv_bias_typo.patch), is not caught: the pedestal stays at 0.199 LSB at ss, under the 0.25 LSB limit, because a faster ramp lowers the ss pedestal and the ramp is limited by MR and MSW near the linear region. It is kept as a listed miss and is not in the configuration.
 
 ## Not run
 
