@@ -88,7 +88,7 @@ The bias resistor first conducted all cycle, and with the earlier timer's 10 x 1
 
 ## Planted faults
 
-tests/faults/gdrv_mirror_length.patch draws the ramp mirror MR at the minimum length of 0.13 um instead of 2 um. signoff applies it to a copy, remakes the netlists and runs the pedestal row, which must fail. It was caught at fs (0.285 LSB). A second slip, the bias resistor entered as 13 um instead of 130 um (tests/faults/gdrv_bias_typo.patch), is not caught: the pedestal stays at 0.199 LSB at ss, under the 0.25 LSB limit, because a faster ramp lowers the ss pedestal and the ramp is limited by MR and MSW near the linear region. It is kept as a listed miss and is not in the configuration.
+tests/faults/gdrv_mirror_length.patch draws the ramp mirror MR at the minimum length of 0.13 um instead of 2 um. signoff applies it to a copy, remakes the netlists and runs the pedestal row, which must fail. It was caught at fs (0.285 LSB). A second slip, the bias resistor entered as 13 um instead of 130 um (tests/faults/gdrv_bias_typo.patch), is not caught: the pedestal reached 0.199 LSB at ss, under the 0.25 LSB limit. The ramp rate under this slip was not measured. The patch is kept as a listed miss and is not in the configuration.
 
 ## Not run
 
