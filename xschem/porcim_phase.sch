@@ -12,7 +12,7 @@ T {long l: trips low on the slow line end} 600 -170 0 0 0.2 0.2 {}
 T {holds the run} 620 180 0 0 0.2 0.2 {}
 T {drives most of the block} 760 -80 0 0 0.2 0.2 {}
 T {on resistance well below the line, slow recharge} 840 -160 0 0 0.2 0.2 {}
-T {csf rise 7.3 ns after the wlp fall at ss, 16 segments of 36.125 um} 1060 200 0 0 0.2 0.2 {}
+T {compute 9.2 ns at ss and 7.9 ns at ff from the cs rise, 16 segments of 35 um} 1060 200 0 0 0.2 0.2 {}
 T {resets the line end between runs} 1170 -170 0 0 0.2 0.2 {}
 T {small} 1670 -90 0 0 0.2 0.2 {}
 T {wlp rise 1.25 ns after the clk rise at ff, 2 segments of 42.5 um} 1680 200 0 0 0.2 0.2 {}
@@ -25,36 +25,41 @@ T {wlp width, about 1.6 ns at ss, 3 segments of 30 um} 2400 200 0 0 0.2 0.2 {}
 T {wlp width timer} 2540 140 0 0 0.2 0.2 {}
 T {drives the wlp buffer} 2870 -90 0 0 0.2 0.2 {}
 T {wlp drives 16 row drivers} 3020 -80 0 0 0.2 0.2 {}
-T {small} 3570 -150 0 0 0.2 0.2 {}
+T {wide: arm_b rises at once on the clear} 3570 -150 0 0 0.2 0.2 {}
 T {weak, so the detector clears it} 3660 -80 0 0 0.2 0.2 {}
 T {small} 3660 20 0 0 0.2 0.2 {}
-T {same l as the mirror, trips near balance} 3820 120 0 0 0.2 0.2 {}
+T {l 0.5 um, wide: outruns the keeper at ss, cold} 3820 120 0 0 0.2 0.2 {}
 T {fast fall after the trip, slow rise keeps the sh gap} 3200 340 0 0 0.2 0.2 {}
 T {one gdrv input} 4130 410 0 0 0.2 0.2 {}
 T {one gdrv input} 4150 380 0 0 0.2 0.2 {}
-T {long l: slow fall keeps the rstl gap} 4050 550 0 0 0.2 0.2 {}
+T {l 0.5 um: cs rises 0.35 ns after rstl at ff} 4050 550 0 0 0.2 0.2 {}
 T {slow fall} 4050 630 0 0 0.2 0.2 {}
-T {sh drives 40 ff} 4130 850 0 0 0.2 0.2 {}
-T {sh drives 40 ff} 4050 930 0 0 0.2 0.2 {}
-T {sh drives 40 ff} 4130 1100 0 0 0.2 0.2 {}
+T {wide: sh rises 10 to 90 % in 0.6 ns at ss} 4130 850 0 0 0.2 0.2 {}
+T {wide, on the delayed rstl} 4050 930 0 0 0.2 0.2 {}
+T {holds sh low until rstl_late falls} 4130 1100 0 0 0.2 0.2 {}
 T {fast sh fall at the clk rise} 4150 1120 0 0 0.2 0.2 {}
-T {cmpclk 1.6 ns after the sh rise at ff, 8 segments of 33.75 um} 3940 1700 0 0 0.2 0.2 {}
-T {cmpclk drives 20 ff} 4370 1350 0 0 0.2 0.2 {}
-T {cmpclk drives 20 ff} 4290 1430 0 0 0.2 0.2 {}
+T {cmpclk 1.55 ns after the sh rise at ss, 85 c, 8 segments of 32.5 um} 3940 1700 0 0 0.2 0.2 {}
+T {small, one inverter load on share_end} 4370 1350 0 0 0.2 0.2 {}
+T {small} 4290 1430 0 0 0.2 0.2 {}
 T {holds cmpclk low while rstl is high} 4370 1600 0 0 0.2 0.2 {}
 T {cmpclk fall at the clk rise} 4390 1620 0 0 0.2 0.2 {}
-T {off during the run} 4600 -220 0 0 0.2 0.2 {}
-T {off once tripped} 4600 -130 0 0 0.2 0.2 {}
+T {off during the run, wide for the tail} 4600 -220 0 0 0.2 0.2 {}
+T {off once tripped, wide for the tail} 4600 -130 0 0 0.2 0.2 {}
 T {off while cs is high} 4600 -40 0 0 0.2 0.2 {}
-T {tail current, about 3 ua at tt} 4840 90 0 0 0.2 0.2 {}
+T {tail current, about 30 ua peak at tt} 4840 90 0 0 0.2 0.2 {}
 T {6 um2 pair for the five sigma window} 4280 140 0 0 0.2 0.2 {}
 T {matches mppaira} 4960 170 0 0 0.2 0.2 {}
 T {mirror output, matches mnmira} 4340 390 0 0 0.2 0.2 {}
 T {mirror input, 3 um2 for match} 4920 340 0 0 0.2 0.2 {}
 T {holds the output low during the run} 4260 420 0 0 0.2 0.2 {}
-T {ref about 42 mv at tt with ckeep} 4900 -60 0 0 0.2 0.2 {}
-T {ref about 42 mv at tt with ckick} 5160 220 0 0 0.2 0.2 {}
+T {ref about 80 mv at tt and 70 mv at ss with ckeep} 4900 -60 0 0 0.2 0.2 {}
+T {ref about 80 mv at tt and 70 mv at ss with ckick} 5160 220 0 0 0.2 0.2 {}
 T {clears the reference during the run} 5320 80 0 0 0.2 0.2 {}
+T {holds the arm while cs is high} 3250 480 0 0 0.2 0.2 {}
+T {rstl delay, small} 3480 870 0 0 0.2 0.2 {}
+T {long l: sh gap 0.2 ns or more at ff} 3660 1150 0 0 0.2 0.2 {}
+T {small} 4680 1380 0 0 0.2 0.2 {}
+T {cmpclk drives 20 ff with a sharp edge} 4920 1380 0 0 0.2 0.2 {}
 N 170 220 170 260 {}
 N 130 190 110 190 {}
 N 110 190 110 290 {}
@@ -208,6 +213,9 @@ N 3680 0 3780 0 {}
 N 3780 0 3780 30 {}
 N 3780 90 3780 110 {}
 N 3540 0 3540 500 {}
+N 3480 390 3480 380 {}
+N 3480 380 3540 380 {}
+N 3480 450 3480 470 {}
 N 3620 480 3620 520 {}
 N 3580 450 3560 450 {}
 N 3560 450 3560 550 {}
@@ -249,7 +257,22 @@ N 3980 850 3980 830 {}
 N 3980 1090 3980 1110 {}
 N 4080 1090 4080 1110 {}
 N 3860 500 3860 1000 {}
-N 3860 1000 3920 1000 {}
+N 3880 1000 3920 1000 {}
+N 3620 980 3620 1020 {}
+N 3580 950 3560 950 {}
+N 3560 950 3560 1050 {}
+N 3560 1050 3580 1050 {}
+N 3540 1000 3560 1000 {}
+N 3620 920 3620 900 {}
+N 3620 1080 3620 1100 {}
+N 3620 1000 3700 1000 {}
+N 3720 950 3700 950 {}
+N 3700 950 3700 1050 {}
+N 3700 1050 3720 1050 {}
+N 3760 980 3760 1020 {}
+N 3760 920 3760 900 {}
+N 3760 1080 3760 1100 {}
+N 3760 1000 3800 1000 {}
 N 4080 1000 4200 1000 {}
 N 3970 1650 3970 1610 {bus=true}
 N 4030 1650 4030 1610 {bus=true}
@@ -271,7 +294,21 @@ N 4220 1350 4220 1330 {}
 N 4220 1590 4220 1610 {}
 N 4320 1590 4320 1610 {}
 N 4030 1500 4160 1500 {}
-N 4320 1500 4440 1500 {}
+N 4320 1500 4700 1500 {}
+N 4720 1450 4700 1450 {}
+N 4700 1450 4700 1550 {}
+N 4700 1550 4720 1550 {}
+N 4760 1480 4760 1520 {}
+N 4760 1420 4760 1400 {}
+N 4760 1580 4760 1600 {}
+N 4760 1500 4840 1500 {}
+N 4860 1450 4840 1450 {}
+N 4840 1450 4840 1550 {}
+N 4840 1550 4860 1550 {}
+N 4900 1480 4900 1520 {}
+N 4900 1420 4900 1400 {}
+N 4900 1580 4900 1600 {}
+N 4900 1500 4980 1500 {}
 N 4820 -170 4820 -140 {}
 N 4820 -80 4820 -50 {}
 N 4820 -230 4820 -250 {}
@@ -343,7 +380,7 @@ C {lab_pin.sym} 980 -100 1 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 980 100 3 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 980 -50 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 980 50 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1120 150 3 0 {name=RLINE[15:0] w=0.5e-6 l=36.125e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 150 3 0 {name=RLINE[15:0] w=0.5e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1090 110 1 0 {name=l31 lab=line,rline_seg[14:0]}
 C {lab_pin.sym} 1150 110 1 0 {name=l32 lab=rline_seg[14:0],line_end}
 C {lab_pin.sym} 1090 0 1 0 {name=l33 lab=line}
@@ -421,8 +458,8 @@ C {lab_pin.sym} 3000 -50 0 1 {name=l84 lab=VDD}
 C {lab_pin.sym} 3000 50 0 1 {name=l85 lab=VSS}
 C {lab_wire.sym} 2880 0 3 0 {name=l86 lab=wlp_n}
 C {iopin.sym} 3080 0 0 0 {name=l87 lab=WLP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -120 0 0 {name=MPARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -40 0 0 {name=MPARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -120 0 0 {name=MPARMA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -40 0 0 {name=MPARMB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 60 0 0 {name=MNARMA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 60 0 0 {name=MNARMB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -170 1 0 {name=l88 lab=VDD}
@@ -440,11 +477,15 @@ C {lab_pin.sym} 3620 100 3 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 3620 -50 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 3620 50 0 1 {name=l99 lab=VSS}
 C {lab_wire.sym} 3680 120 0 1 {name=l100 lab=arm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3760 60 0 0 {name=MNCLEAR l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 60 0 0 {name=MNCLEAR l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3740 60 0 0 {name=l101 lab=det_out}
 C {lab_pin.sym} 3780 110 3 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 3780 60 0 1 {name=l103 lab=VSS}
 C {lab_wire.sym} 3540 300 0 0 {name=l104 lab=arm_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 420 0 0 {name=MNARMCS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3440 420 0 0 {name=l192 lab=CS}
+C {lab_pin.sym} 3480 420 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 3480 470 3 0 {name=l194 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 450 0 0 {name=MPRSTL l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 550 0 0 {name=MNRSTL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 400 1 0 {name=l105 lab=VDD}
@@ -454,7 +495,7 @@ C {lab_pin.sym} 3620 550 0 1 {name=l108 lab=VSS}
 C {iopin.sym} 3860 500 3 0 {name=l109 lab=RSTL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3960 440 0 0 {name=MPCSFA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4060 440 0 0 {name=MPCSFB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3960 540 0 0 {name=MNCSFA l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 540 0 0 {name=MNCSFA l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3960 620 0 0 {name=MNCSFB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 390 1 0 {name=l110 lab=VDD}
 C {lab_pin.sym} 3980 440 0 1 {name=l111 lab=VDD}
@@ -465,10 +506,10 @@ C {lab_pin.sym} 3980 540 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 3980 620 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 3900 380 0 0 {name=l117 lab=run}
 C {iopin.sym} 4200 500 0 0 {name=l118 lab=CSF}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3960 880 0 0 {name=MPSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3960 960 0 0 {name=MPSHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3960 1060 0 0 {name=MNSHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4060 1060 0 0 {name=MNSHB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 880 0 0 {name=MPSHA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3960 960 0 0 {name=MPSHB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 1060 0 0 {name=MNSHA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4060 1060 0 0 {name=MNSHB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 830 1 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 3980 1110 3 0 {name=l120 lab=VSS}
 C {lab_pin.sym} 3980 1060 0 1 {name=l121 lab=VSS}
@@ -478,14 +519,30 @@ C {lab_pin.sym} 3980 880 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 3980 960 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 3900 1060 0 0 {name=l126 lab=run}
 C {iopin.sym} 4200 1000 0 0 {name=l127 lab=SH}
-C {sg13g2_pr/rppd.sym} 4000 1650 3 0 {name=RSHARE[7:0] w=0.5e-6 l=33.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 950 0 0 {name=MPDELAYA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1050 0 0 {name=MNDELAYA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 1000 0 0 {name=l170 lab=RSTL}
+C {lab_pin.sym} 3620 900 1 0 {name=l171 lab=VDD}
+C {lab_pin.sym} 3620 950 0 1 {name=l172 lab=VDD}
+C {lab_pin.sym} 3620 1050 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 3620 1100 3 0 {name=l174 lab=VSS}
+C {lab_wire.sym} 3670 1000 1 0 {name=l175 lab=rstl_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 950 0 0 {name=MPDELAYB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 1050 0 0 {name=MNDELAYB l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 900 1 0 {name=l176 lab=VDD}
+C {lab_pin.sym} 3760 950 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 3760 1050 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 3760 1100 3 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 3800 1000 0 1 {name=l180 lab=rstl_late}
+C {lab_pin.sym} 3880 1000 0 0 {name=l181 lab=rstl_late}
+C {sg13g2_pr/rppd.sym} 4000 1650 3 0 {name=RSHARE[7:0] w=0.5e-6 l=32.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3970 1610 1 0 {name=l128 lab=RSTL,rshare_seg[6:0]}
 C {lab_pin.sym} 4030 1610 1 0 {name=l129 lab=rshare_seg[6:0],share_end}
 C {lab_pin.sym} 3970 1500 1 0 {name=l130 lab=RSTL}
 C {lab_pin.sym} 4030 1500 1 0 {name=l131 lab=share_end}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1380 0 0 {name=MPCMPA l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1460 0 0 {name=MPCMPB l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1560 0 0 {name=MNCMPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1380 0 0 {name=MPCMPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1460 0 0 {name=MPCMPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1560 0 0 {name=MNCMPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1560 0 0 {name=MNCMPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1330 1 0 {name=l132 lab=VDD}
 C {lab_pin.sym} 4220 1610 3 0 {name=l133 lab=VSS}
@@ -496,9 +553,23 @@ C {lab_pin.sym} 4220 1380 0 1 {name=l137 lab=VDD}
 C {lab_pin.sym} 4220 1460 0 1 {name=l138 lab=VDD}
 C {lab_wire.sym} 4080 1500 3 0 {name=l139 lab=share_end}
 C {lab_pin.sym} 4140 1560 0 0 {name=l140 lab=run}
-C {iopin.sym} 4440 1500 0 0 {name=l141 lab=CMPCLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -200 0 0 {name=MPDETRUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -110 0 0 {name=MPDETARM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {iopin.sym} 4980 1500 0 0 {name=l141 lab=CMPCLK}
+C {lab_wire.sym} 4560 1500 1 0 {name=l182 lab=cmpclk_early}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4740 1450 0 0 {name=MPCMPINV l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 1550 0 0 {name=MNCMPINV l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4760 1400 1 0 {name=l183 lab=VDD}
+C {lab_pin.sym} 4760 1450 0 1 {name=l184 lab=VDD}
+C {lab_pin.sym} 4760 1550 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 4760 1600 3 0 {name=l186 lab=VSS}
+C {lab_wire.sym} 4810 1500 1 0 {name=l187 lab=cmpclk_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4880 1450 0 0 {name=MPCMPCLK l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4880 1550 0 0 {name=MNCMPCLK l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4900 1400 1 0 {name=l188 lab=VDD}
+C {lab_pin.sym} 4900 1450 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 4900 1550 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 4900 1600 3 0 {name=l191 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -200 0 0 {name=MPDETRUN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -110 0 0 {name=MPDETARM l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -20 0 0 {name=MPDETCS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -250 1 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 4820 -200 0 1 {name=l143 lab=VDD}
@@ -507,7 +578,7 @@ C {lab_pin.sym} 4820 -20 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 4780 -200 0 0 {name=l146 lab=run}
 C {lab_pin.sym} 4780 -110 0 0 {name=l147 lab=arm_b}
 C {lab_pin.sym} 4780 -20 0 0 {name=l148 lab=CS}
-C {sg13g2_pr/rppd.sym} 4820 70 0 0 {name=RTAIL w=0.5e-6 l=55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4820 70 0 0 {name=RTAIL w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4700 190 0 0 {name=MPPAIRA l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 190 0 1 {name=MPPAIRB l=0.5u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_wire.sym} 4820 120 0 1 {name=l149 lab=det_tail}
@@ -527,7 +598,7 @@ C {lab_pin.sym} 4540 320 0 0 {name=l159 lab=run}
 C {lab_pin.sym} 4580 370 3 0 {name=l160 lab=VSS}
 C {lab_pin.sym} 4580 320 0 1 {name=l161 lab=VSS}
 C {lab_wire.sym} 5060 100 1 0 {name=l162 lab=det_ref}
-C {sg13g2_pr/cap_cmim.sym} 5140 0 0 0 {name=CKICK model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5140 0 0 0 {name=CKICK model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5140 180 0 0 {name=CKEEP model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5140 240 3 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 5140 -60 1 0 {name=l164 lab=line}
