@@ -80,15 +80,19 @@ xrrstl rstl_src rstl vss rppd w=0.5u l=2u b=0
 vrun run_src 0 pulse({vdd} 0 10.8n 0.2n 0.2n 5.5n 18n)
 xrrun run_src run vss rppd w=0.5u l=2u b=0
 
-* the phase generator's share stage
-xmnsha sh rstl vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmnshb sh run vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmpsha sh_stack run vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmpshb sh rstl sh_stack vdd sg13_lv_pmos w=0.6u l=0.13u
+* the phase generator's share stage, RSTL delayed by two inverters
+xpdelaya rstl_b rstl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xndelaya rstl_b rstl vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpdelayb rstl_late rstl_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xndelayb rstl_late rstl_b vss vss sg13_lv_nmos w=0.15u l=1u
+xmnsha sh rstl_late vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmnshb sh run vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmpsha sh_stack run vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmpshb sh rstl_late sh_stack vdd sg13_lv_pmos w=1.5u l=0.13u
 
 * the array, and the comparator's input transistor with its drain held low by the reset
 xarray d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cl cs sh rstl vss porcim_carray
-xinput vss cl vss vdd sg13_lv_pmos w=8u l=0.3u
+xinput vss cl vss vdd sg13_lv_pmos w=10u l=0.3u ng=4
 
 .save v(cl) v(vref) v(cs) v(sh)
 .tran 0.5n 324n

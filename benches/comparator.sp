@@ -7,17 +7,17 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 vhigh high 0 {vdd}
 
-* clock: the phase generator's CMPCLK stage, a nor of run and the end of the share timer, its eight
-* segments driven like RSTL; CMPCLK rises near 12 ns and then every 20 ns, high for about 7 ns
+* clock: the phase generator's CMPCLK stage, a nor of run and the end of the share timer and two
+* inverters, its eight segments driven like RSTL; CMPCLK rises near 12 ns and then every 20 ns
 vshare share_src 0 pulse({vdd} 0 9.3n 100p 100p 7.4n 20n)
-xrshare7 share_src share6 0 rppd w=0.5u l=33.75u b=0
-xrshare6 share6 share5 0 rppd w=0.5u l=33.75u b=0
-xrshare5 share5 share4 0 rppd w=0.5u l=33.75u b=0
-xrshare4 share4 share3 0 rppd w=0.5u l=33.75u b=0
-xrshare3 share3 share2 0 rppd w=0.5u l=33.75u b=0
-xrshare2 share2 share1 0 rppd w=0.5u l=33.75u b=0
-xrshare1 share1 share0 0 rppd w=0.5u l=33.75u b=0
-xrshare0 share0 share_end 0 rppd w=0.5u l=33.75u b=0
+xrshare7 share_src share6 0 rppd w=0.5u l=32.5u b=0
+xrshare6 share6 share5 0 rppd w=0.5u l=32.5u b=0
+xrshare5 share5 share4 0 rppd w=0.5u l=32.5u b=0
+xrshare4 share4 share3 0 rppd w=0.5u l=32.5u b=0
+xrshare3 share3 share2 0 rppd w=0.5u l=32.5u b=0
+xrshare2 share2 share1 0 rppd w=0.5u l=32.5u b=0
+xrshare1 share1 share0 0 rppd w=0.5u l=32.5u b=0
+xrshare0 share0 share_end 0 rppd w=0.5u l=32.5u b=0
 xclk share_end run cmpclk vdd 0 clock_driver
 
 * the compute switches load the line from its d inputs while CMPCLK is low, and ramp off 2 ns before each
@@ -77,20 +77,28 @@ btarget target 0 v = v(base_low) * (1 - v(half)) + v(base_high) * v(half) + v(pr
 + + v(search_low) * (1 - v(half)) + v(search_high)
 xrfeed target d 0 rppd w=0.5u l=2u b=0
 
-* the phase generator's SH output: nor of RSTL and run, p stacked
+* the phase generator's SH output: nor of the delayed RSTL and run, p stacked
 .subckt share_driver rstl run out vdd vss
-xpa stack run vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpb out rstl stack vdd sg13_lv_pmos w=0.6u l=0.13u
-xna out rstl vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnb out run vss vss sg13_lv_nmos w=0.4u l=0.13u
+xpdelaya rstl_b rstl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xndelaya rstl_b rstl vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpdelayb rstl_late rstl_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xndelayb rstl_late rstl_b vss vss sg13_lv_nmos w=0.15u l=1u
+xpa stack run vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xpb out rstl_late stack vdd sg13_lv_pmos w=1.5u l=0.13u
+xna out rstl_late vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnb out run vss vss sg13_lv_nmos w=0.8u l=0.13u
 .ends
 
-* the phase generator's CMPCLK output: nor of the share timer's end and run, p stacked
+* the phase generator's CMPCLK output: nor of the share timer's end and run, p stacked, two inverters
 .subckt clock_driver share_end run out vdd vss
-xpa stack run vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xpb out share_end stack vdd sg13_lv_pmos w=0.45u l=0.13u
-xna out share_end vss vss sg13_lv_nmos w=0.8u l=0.13u
-xnb out run vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpa stack run vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpb early share_end stack vdd sg13_lv_pmos w=0.3u l=0.13u
+xna early share_end vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnb early run vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpi inverted early vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xni inverted early vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpo out inverted vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xno out inverted vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends
 
 .subckt sequencer_input in vss vdd

@@ -62,27 +62,35 @@ reason. CI prints that list.
 The project needs the sign-off command `signoff`, which judges the benches against the locked
 limits. Its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means
 that everything that failed is on the pending list). It also needs ngspice 45 with the kit's
-OSDI models, xschem, Verilator 5 (for d_cosim through ngspice's vlnggen), and Python 3 with
-pytest and matplotlib.
-The PDK is found under `$PDK_ROOT/ihp-sg13g2`.
+OSDI models, xschem, Magic (the array's layout script and extraction), KLayout with its Python
+module as `$PYTHON_EXE` (the kit's DRC and LVS, the layout rule script and the layout picture),
+Verilator 5 (for d_cosim through ngspice's vlnggen), and Python 3 with pytest and matplotlib,
+which `make` installs with pip where they are missing. The PDK is found under
+`$PDK_ROOT/ihp-sg13g2`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaves, runs the levels bench at typical and plots the transfer to `build/transfer_tt.png` |
-| `make check` | the tests under `tests/` and `signoff run signoff/porcim.toml`, whole |
+| `make` | netlists the leaves, draws the array, runs the levels bench at typical and plots the transfer to `build/transfer_tt.png` |
+| `make layout` | runs the array's Magic script to `build/layout/porcim_carray.gds` and the project's LU.b and wide-line spacing check on it |
+| `make check` | the tests under `tests/`, then `signoff run` on `signoff/carray.toml` and `signoff/porcim.toml`, whole |
 | `make ramp-sweep` | the gate driver's bias resistor swept at ss and ff (pedestal against ramp rate) |
+| `make history` | the history bench at every corner (CI runs ff alone) |
+| `make crossings` | the pedestal, phase and cycle benches at the crossings of the operating window |
+| `make doc/carray_layout.png` | the layout picture of the array note |
 | `.ci/run` | installs what CI uses, prints `signoff/pending`, runs `make check` and prints its wall time |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics and the scripts that type them out |
-| `netlist/` | the compute array and the column, SPICE above the leaves |
+| `xschem/` | leaf schematics and their symbols |
+| `netlist/` | the compute array and the column, SPICE written by hand above the leaves |
+| `layout/` | the compute array's Magic script and its picture script |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice testbenches and the d_cosim wrapper of the function testbench |
-| `scripts/` | measurement and plotting code, tested under `tests/` |
-| `signoff/` | the configuration, the locked limits (a copy) and the pending list |
+| `benches/` | ngspice testbenches, the stimulus typed out by `benches/vectors.py`, and the d_cosim wrapper of the function testbench |
+| `scripts/` | measurement, sweep and plotting code, tested under `tests/` |
+| `tests/` | the tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `signoff/` | the two configurations, the locked limits (copies) and the pending list |
 | `doc/` | block notes, the design review and the design failures |
 
 ## Bench cost

@@ -106,11 +106,11 @@ The share timer must last until CL has settled to 0.02 LSB (0.45 mV). The slowes
 
 At ff, 85 C the line droops by about 0.075 mV/ns after it has settled, through the off switches, so its settling is given to the nearest 0.1 ns.
 
-The two inverters after the CMPCLK NOR (the last p 1.2 um, n 0.6 um) make the edge sharp: 0.10 ns from 10 to 90 % at ss, against 1.23 ns before. The StrongARM therefore starts at the point where the line is sampled. The slow edge was one of the two causes of the wrong decision at fs, 85 C in the column note.
+The two inverters after the CMPCLK NOR (the last p 1.2 um, n 0.6 um) make the edge sharp: 0.10 ns from 10 to 90 % at ss, against 1.23 ns before. The comparator therefore starts at the point where the line is sampled. The slow edge was one of the two causes of the wrong decision at fs, 85 C in the column note.
 
 ### Cycle
 
-The cycle bench (scripts/cycle.py, schematic leaves and the extracted array) decides all four of its cases right at every corner.
+The cycle bench (scripts/cycle.py, schematic leaves and the extracted array) decides all four of its cases right at every corner. These runs had the StrongARM comparator of the first column. The README gives the CI run with the present comparator.
 
 | corner | 0 C | 85 C |
 |---|---|---|
@@ -126,7 +126,7 @@ At fs, 85 C, where count 1 at code 9 was decided high with 3.6 mV of input befor
 
 ### Rows that depend on the timing
 
-These rows were run with the retimed block (signoff sim, schematic leaves and the extracted array).
+These rows were run with the retimed block and the StrongARM comparator (signoff sim, schematic leaves and the extracted array).
 
 | row | limit | figure | corner |
 |---|---|---|---|
