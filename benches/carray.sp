@@ -92,7 +92,7 @@ xmpshb sh rstl_late sh_stack vdd sg13_lv_pmos w=1.5u l=0.13u
 
 * the array, and the comparator's input transistor with its drain held low by the reset
 xarray d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cl cs sh rstl vss porcim_carray
-xinput vss cl vss vdd sg13_lv_pmos w=10u l=0.3u ng=4
+xinput vss cl vss vdd sg13_lv_pmos w=16u l=0.3u ng=4
 
 .save v(cl) v(vref) v(cs) v(sh)
 .tran 0.5n 324n

@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {clock buffers} -1040 -310 0 0 0.3 0.3 {}
+T {clock buffers} -760 -310 0 0 0.3 0.3 {}
 T {first stage: integrating preamplifier} -200 -450 0 0 0.3 0.3 {}
 T {second stage: latch} 280 -450 0 0 0.3 0.3 {}
 T {nand sr latch, DOUT set by setb low} 860 -450 0 0 0.3 0.3 {}
-T {tail w 1.7u l 0.5u: about 45 uA at ss, sets the pair
+T {tail w 1.7u l 0.5u: about 40 uA at ss, sets the pair
 near weak inversion at 0.05 V, so the pair keeps its gain} 40 -400 0 0 0.2 0.2 {}
-T {pair w 10u l 0.3u, 4 fingers: 3 um2 for 1.3 mV sigma,
+T {pair w 16u l 0.3u, 4 fingers: 4.8 um2 for 1.4 mV of pair offset,
 low vt at l 0.3u for headroom at 0.41 V, fingers halve
 the drain and tail junctions, body at VDD} -420 -300 0 0 0.2 0.2 {}
 T {d1, d2 reset low: small, light load on the integrating nodes} -330 -20 0 0 0.2 0.2 {}
-T {inputs w 2u l 0.5u: nmos vt mismatch
+T {inputs w 4u l 0.5u: 2 um2, nmos vt mismatch
 over the first stage gain, and no current
 until d1, d2 pass vt, so no crowbar} 140 40 0 0 0.2 0.2 {}
 T {latch n w 1u l 0.3u, p w 1u l 0.3u:
@@ -24,21 +24,6 @@ T {o-driven nmos at the bottom of each stack,
 so the load on setb and resetb does not
 depend on the stored state} 860 60 0 0 0.2 0.2 {}
 T {p 1u, n 0.5u: tail and two reset gates} -760 -20 0 0 0.2 0.2 {}
-N -1060 -150 -1020 -150 {}
-N -1000 -200 -1020 -200 {}
-N -1020 -200 -1020 -150 {}
-N -1020 -150 -1020 -100 {}
-N -1020 -100 -1000 -100 {}
-N -960 -170 -960 -150 {}
-N -960 -150 -960 -130 {}
-N -960 -150 -880 -150 {}
-N -860 -200 -880 -200 {}
-N -880 -200 -880 -150 {}
-N -880 -150 -880 -100 {}
-N -880 -100 -860 -100 {}
-N -820 -170 -820 -150 {}
-N -820 -150 -820 -130 {}
-N -820 -150 -780 -150 {}
 N -680 -170 -680 -150 {}
 N -680 -150 -680 -130 {}
 N -720 -200 -740 -200 {}
@@ -100,25 +85,7 @@ N 1170 -180 1170 -160 {}
 N 1170 -100 1170 -80 {}
 N 1170 -80 1170 -70 {}
 N 1210 -180 1260 -180 {}
-T {p 0.5u, n 0.3u: two stages square up
-the slow CMPCLK edge of the phase
-generator's nor, so the tail and the
-resets switch together} -1040 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -980 -200 0 0 {name=MPCA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -960 -230 0 1 {name=l72 lab=VDD}
-C {lab_pin.sym} -960 -200 0 1 {name=l73 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -980 -100 0 0 {name=MNCA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -960 -70 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} -960 -100 0 1 {name=l75 lab=VSS}
-C {lab_wire.sym} -920 -150 0 0 {name=l76 lab=clka}
-C {sg13g2_pr/sg13_lv_pmos.sym} -840 -200 0 0 {name=MPCB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -820 -230 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} -820 -200 0 1 {name=l78 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -840 -100 0 0 {name=MNCB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -820 -70 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} -820 -100 0 1 {name=l80 lab=VSS}
-C {lab_wire.sym} -800 -150 0 0 {name=l81 lab=clkd}
-C {iopin.sym} -1060 -150 0 1 {name=p1 lab=CMPCLK}
+C {iopin.sym} -780 -150 0 1 {name=p1 lab=CMPCLK}
 C {iopin.sym} -140 -230 0 1 {name=p2 lab=INP}
 C {iopin.sym} 180 -230 0 0 {name=p3 lab=INN}
 C {iopin.sym} 1040 -180 0 0 {name=p4 lab=DOUT}
@@ -142,9 +109,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -330 0 0 {name=M0 l=0.5u w=1.7u ng=1 m=1 model=
 C {lab_pin.sym} 20 -360 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -330 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} -20 -330 0 0 {name=l13 lab=clkb}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -230 0 0 {name=M1 l=0.3u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -230 0 0 {name=M1 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 -230 0 1 {name=l14 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -230 0 1 {name=M2 l=0.3u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -230 0 1 {name=M2 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -230 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} -40 -150 0 0 {name=l16 lab=d1}
 C {lab_pin.sym} 80 -150 0 1 {name=l17 lab=d2}
@@ -166,11 +133,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 1 {name=M5 l=0.3u w=1u ng=1 m=1 model=
 C {lab_pin.sym} 400 -130 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -130 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -30 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -30 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l30 lab=d1}
 C {lab_pin.sym} 400 0 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 400 -30 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -30 0 1 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -30 0 1 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l33 lab=d2}
 C {lab_pin.sym} 600 0 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=l35 lab=VSS}
