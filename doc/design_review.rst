@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification alone, and each finding below was shown with a
 failing case before any design work. The second group (S1 to S3) came from a later reading of
-the plan and was carried into the first landing. A finding whose test is not built yet names the
-pending row that holds it.
+the plan and was carried into the first landing. The third group (F1 to F5, L1 to L5 and C1)
+came from a review of the first column, its netlists, benches, scripts and CI run. A finding whose
+test is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +44,10 @@ pending row that holds it.
      - A NAND SR latch after a StrongARM whose outputs reset low sees set and reset together, so
        DOUT goes high in every reset phase and every search returns code 63.
      - serious
-     - NOR SR latch.
-     - The comparator bench prints hold_low, a low decision held through the next reset; the
+     - An SR latch that holds while both outputs of the latch stage are in reset. The first
+       comparator had inverters ahead of a NAND latch. The present one resets its latch outputs
+       high, so they drive the NAND latch directly.
+     - The comparator bench fails when DOUT changes between a CMPCLK fall and the next rise; the
        function bench finds codes between 0 and 63.
    * - R5
      - VTH, a string tap, moves about 55 mV more than CL under the comparator's kick-back.
@@ -59,9 +62,8 @@ pending row that holds it.
      - serious
      - C_u of 24 fF, MC near minimum width, and the ramp chosen from eq. 8 for the unit that
        opens at vref at ss and ff.
-     - The pedestal bench at every corner; the ramp-current sweep at ss and ff (make ramp-sweep),
-       recorded in the gate driver note. The extracted array is pending
-       (carray-layout).
+     - The pedestal bench at every corner on the extracted array; the ramp-current sweep at ss
+       and ff (make ramp-sweep), recorded in the gate driver note.
    * - R7
      - The first bench list came to about 230 core-minutes, twice the 120-minute limit on a
        2-core machine.
@@ -122,8 +124,9 @@ pending row that holds it.
        that falls before the old WLS can overwrite the previous row.
      - serious
      - WLP starts at least 1.2 ns after the CLK rise, after the sequencer's outputs settle.
-     - The phase edges printed by the function bench. The flow's output constraint and a write
-       case with DIN early and the old WLS late are pending (seqflow, write-skew).
+     - The phase edges printed by the function bench; the write_skew row (write_skew bench at ff,
+       DIN 0.1 ns and WLS 0.8 ns after CLK, the old row unchanged). The flow's output constraint
+       is pending (seqflow).
    * - S3
      - Phases that scale with the gates fire the comparator near 6 ns at ff, before a string
        with 0.5 pF of replica load has settled after a large code step.
@@ -131,3 +134,85 @@ pending row that holds it.
      - RC-timed phases, and a string and mux sized to settle to 0.1 LSB before CMPCLK at ff.
      - The cycle bench steps TH from the far end of its range at the measured cycle's CLK rise,
        at every corner.
+   * - F1
+     - The pedestal bench fed vref_i with no threshold string on it and had nothing but the array
+       on CS. With the column's loads at ff the ramp fell from 1.25 to 1.03 V/ns and the pedestal
+       rose from 0.203 to 0.352 LSB.
+     - serious
+     - The pedestal bench runs the whole column (string, DAC and the CS-low detector in place).
+       RB was chosen again on it: 130 um gives 0.178 LSB at ss and 0.068 LSB at ff, so one
+       resistor serves both corners.
+     - The pedestal row at every corner on the extracted array; the ramp sweep in the gate driver
+       note; the planted fault gdrv_mirror_length.
+   * - F2
+     - The cycle figure stopped at DOUT within 10 % of its rail with no setup time, the measured
+       write was a no-op, and the long rppd timers simulated as one pi section.
+     - serious
+     - The figure runs to DOUT's 50 % crossing plus the setup time of the kit's sg13g2_dfrbp_1 at
+       the corner (its Liberty, at DOUT's slew); the measured cycle writes a cell of an active row
+       from 0 to 1; the timers are drawn in segments; the phase generator was retimed (turn-off and
+       share phases shorter, sharp CMPCLK and SH edges).
+     - The cycle row at every corner, 0 and 85 C, on the extracted array.
+   * - F3
+     - The energy bench never wrote a row or changed the code. The specification's cycle (a write,
+       a new code, new activations) gave 2.06 pJ at tt.
+     - serious
+     - The energy bench runs that cycle and prints the figure with and without the write. The
+       string units were lengthened from 1 to 1.63 um (7.89 kOhm, 0.50 pJ a cycle against 0.67).
+     - The energy row at tt, with the write.
+   * - F4
+     - The StrongARM's PMOS pair lost its gain at 0.05 V, so the offset sigma was 7.0 to 7.2 mV
+       (ss, 30 samples) and about one column in ten misjudged the 0 to 1 transition. The two
+       common modes came from two comparators.
+     - serious
+     - A PMOS-input integrating first stage ahead of a StrongARM-type latch. Four StrongARM sizings
+       stayed at 5.5 to 7.3 mV at 0.05 V. This departs from the specification's PMOS-input
+       StrongARM in the first stage.
+     - The rows comparator_offset_low and comparator_offset_high (sigma at most 3 mV, ss, 0 and
+       85 C, one comparator at both common modes in each sample).
+   * - F5
+     - The range margin was never measured. At ff level 16 lay 7 to 13 mV below tap 63.
+     - serious
+     - The levels bench prints the margin in codes at both ends from the measured vref_i. The
+       string's longer units raised vref_i and the taps, and a 20.6 fF trim capacitor on CL
+       (with its copy in the DAC's replica) centres the range.
+     - The rows range_margin (every corner) and range_margin_mismatch (every sample of the ss
+       mismatch run), at least 2 codes.
+   * - L1
+     - The comparator bench drove SH from a 2 um PMOS and CMPCLK from an ideal edge.
+     - lesser
+     - The bench copies the phase generator's SH and CMPCLK stages, CMPCLK on a copy of the share
+       timer.
+     - The comparator bench.
+   * - L2
+     - Verilator is two-state, so a late decision cannot reach the sequencer as unknown.
+     - lesser
+     - The function bench fails when DOUT crosses mid-rail from 0.3 ns before to 0.1 ns after a
+       CLK rise.
+     - The function rows; before the retiming it flagged two decisions at ss.
+   * - L3
+     - The sequencer releases its asynchronous reset without a synchroniser.
+     - lesser
+     - Goes with the logic.
+     - Pending (logic_reset, seqbench).
+   * - L4
+     - The notes called the latch a NOR latch where it was a NAND latch on inverted outputs, and
+       gave the unit capacitor as 24 and as 25 fF.
+     - lesser
+     - The notes name the NAND latch and give C_u as 24.6 fF.
+     - The block notes.
+   * - L5
+     - The leaf schematics and the column netlist were typed out by scripts.
+     - lesser
+     - The leaves are drawn in xschem with wires and symbols, the column netlist is written by
+       hand, and the writers are removed.
+     - The netlists of the drawn leaves, compared device by device with the old ones when they
+       were drawn.
+   * - C1
+     - A CI run took 238 core-minutes by its file times, so on a 2-core machine it fills CI's 120
+       minutes before the extraction, faults, model and logic benches.
+     - serious
+     - Trap integration with xmu 0.45 (the levels at tt within 0.49 mV of gear at reltol 1e-4),
+       no rows, corners or samples dropped.
+     - The bench-cost table of the README; ci-time stays pending while the run exceeds 200
+       core-minutes.

@@ -6,11 +6,11 @@ The comparator has two dynamic stages. The first is an integrating preamplifier:
 
 The first stage keeps its gain at the bottom of the range. The tail is long and narrow, so it limits the current at 0.05 V and the pair settles near weak inversion instead of taking 0.6 V of overdrive, and d1 and d2 have the whole time to the latch's trip to integrate the difference. A StrongARM with its PMOS pair in the same place loses that gain at 0.05 V because its drains charge to the tail within about 100 ps and its own cross-coupled pair decides (see the design failures). The specification names a PMOS-input StrongARM with an SR latch. The input stage is a departure from it, taken because no StrongARM sizing met the offset at 0.05 V, and the design review records it under F4.
 
-CMPCLK comes from the phase generator's NOR of run and the share timer's end, whose slow input gives an edge of about 1 ns. Two small inverters square it up before the clkb inverter, so the tail turns on and the first-stage resets turn off together.
+CMPCLK comes from the phase generator's NOR of run and the share timer's end, through two inverters that give it an edge of about 0.1 ns at ss. One inverter makes clkb for the tail and the first-stage resets, and a second makes clk2 for the latch resets, so the latch is released one gate delay after the first stage starts.
 
 The inputs see very different sources. CL floats during the decision and only about 55 fF of it is fast, while VTH is a string tap of 1.2 to 2.3 kOhm. The threshold DAC carries a replica of the line so that the kick-back charge stays common mode (see the threshold DAC note). The pair bodies are tied to VDD, so the tail's swing does not couple through the gate-to-well capacitance.
 
-The schematic (xschem/porcim_cmp.sch) is drawn with wires and a symbol, left to right: clock buffers, first stage, latch, NAND SR latch.
+The schematic (xschem/porcim_cmp.sch) is drawn with wires and a symbol, left to right: clock inverters, first stage, latch, NAND SR latch.
 
 | port | direction | function |
 |---|---|---|
@@ -25,54 +25,55 @@ The schematic (xschem/porcim_cmp.sch) is drawn with wires and a symbol, left to 
 
 | device | size | reason |
 |---|---|---|
-| MPCA, MNCA, MPCB, MNCB | p 0.5 um, n 0.3 um | square up the slow CMPCLK edge |
 | MPC, MNC | p 1 um, n 0.5 um | clkb, drives the tail, the two first-stage resets and the next inverter |
 | MPC2, MNC2 | p 1 um, n 0.5 um | clk2, drives the two latch resets |
 | M0 | w 1.7 um, l 0.5 um | about 40 uA at ss by hand, holds the pair near weak inversion at 0.05 V |
-| M1, M2 | w 10 um, l 0.3 um, 4 fingers, body at VDD | 3 um2 for about 1.3 mV of pair offset, threshold 40 mV below minimum length for headroom at 0.41 V |
+| M1, M2 | w 16 um, l 0.3 um, 4 fingers, body at VDD | 4.8 um2 for about 1.4 mV of pair offset, threshold 40 mV below minimum length for headroom at 0.41 V |
 | MR1, MR2 | w 0.3 um, l 0.13 um | d1, d2 reset, light load on the integrating nodes |
-| M3, M4 | w 2 um, l 0.5 um | latch inputs, no current until d1 or d2 passes a threshold, so no crowbar |
+| M3, M4 | w 4 um, l 0.5 um | latch inputs, 2 um2, no current until d1 or d2 passes a threshold, so no crowbar |
 | M5, M6, M7, M8 | w 1 um, l 0.3 um | latch, length above minimum against its mismatch |
 | MR3, MR4 | w 0.5 um, l 0.13 um | latch outputs reset high |
 | NAND2 latch | parallel p 1 um, series n 1 um | DOUT is its set node and drives the sequencer input |
 
 ## Hand calculations
 
-The mismatch parameters of the PDK give 2.2 mV / sqrt(W L) for each PMOS threshold and 3.9 mV / sqrt(W L) for each NMOS (W L in um2). The pair alone gives sqrt(2) x 2.2 / sqrt(3) = 1.8 mV. M3 and M4 give sqrt(2) x 3.9 / sqrt(1) = 5.5 mV at their gates, which the first stage divides by its gain. With the pair near weak inversion (gm / I near 20 /V) and d1, d2 integrating to the NMOS threshold of about 0.4 V, that gain is several times, so M3 and M4 add about 1 mV and the latch devices less. The expected sigma is therefore near 2 mV at both common modes. The old pair threshold sweep (ss, 0 C, 100 nA times W/L) gave 0.483 V at l 0.13 um, 0.441 V at l 0.3 um and 0.427 V at l 0.5 um.
+The mismatch parameters of the PDK give 2.2 mV / sqrt(W L) for each PMOS threshold and 3.9 mV / sqrt(W L) for each NMOS (W L in um2). The pair alone gives sqrt(2) x 2.2 / sqrt(4.8) = 1.4 mV. M3 and M4 give sqrt(2) x 3.9 / sqrt(2) = 3.9 mV at their gates, which the first stage divides by its gain. With the pair near weak inversion (gm / I near 20 /V) and d1, d2 integrating to the NMOS threshold of about 0.4 V, that gain is several times, so M3 and M4 add well under 1 mV and the latch devices less. The expected sigma is therefore about 1.5 mV at both common modes. The old pair threshold sweep (ss, 0 C, 100 nA times W/L) gave 0.483 V at l 0.13 um, 0.441 V at l 0.3 um and 0.427 V at l 0.5 um.
 
 ## Verification
 
-The comparator testbench (benches/comparator.sp) runs one comparator at the low and then at the high common mode in one transient, so both offsets come from the same mismatch draw. INN is a porcim_dac whose vref comes from the bench's 0.5 V through a 1 kOhm rppd, at code 8 (52.6 mV) for nine cycles and at code 63 (414 mV) for nine more, with one clearing cycle between. INP is a porcim_carray line (extracted) with SH from a copy of the phase generator's SH stage, RSTL low, and the sixteen D inputs tied to a bench target through a 2 um rppd. The compute switches load the line from D while CMPCLK is low and ramp off 2 ns before each CMPCLK rise, so the line floats through the decision as in the column. CMPCLK comes from a copy of the phase generator's CMPCLK stage on an eight-segment copy of the share timer, every 20 ns and high for about 7 ns. DOUT drives a minimum inverter.
+The comparator testbench (benches/comparator.sp) runs one comparator at the low and then at the high common mode in one transient, so both offsets come from the same mismatch draw. INN is a porcim_dac whose vref comes from the bench's 0.5 V through a 1 kOhm rppd, at code 8 (52.6 mV) for nine cycles and at code 63 (414 mV) for nine more, with one clearing cycle between. INP is a porcim_carray line (extracted) with SH from a copy of the phase generator's SH stage, RSTL low, and the sixteen D inputs tied to a bench target through a 2 um rppd. The compute switches load the line from D while CMPCLK is low and ramp off 2 ns before each CMPCLK rise, so the line floats through the decision as in the column. CMPCLK comes from a copy of the phase generator's CMPCLK stage (NOR and two inverters) on an eight-segment copy of the share timer, every 20 ns and high for about 7.5 ns. DOUT drives a minimum inverter.
 
 At each common mode the first cycle aims 30 mV above VTH with DOUT low, the second 30 mV below, for the delays. A binary search from VTH follows, moving 20 mV after its first decision and halving the move each cycle, integrated from DOUT so that the search follows the comparator's own decisions. scripts/comparator.py takes INP - INN where CMPCLK is still below 5 % of its swing and the decision at the end of the high phase. The trip point lies midway between the highest input decided low and the lowest decided high. A run fails when an input decided low lies more than 0.5 mV above one decided high, when DOUT changes between a CMPCLK fall and the next rise, or when the clearing cycle decides high. correct_2mv is 1 when no input of 2 mV or more was decided wrongly. The delay runs from the 50 % point of CMPCLK to the 50 % point of DOUT.
 
 Trap integration rang point to point after some decisions and stopped with a timestep too small in 3 of the 60 ss mismatch samples, and gear stopped in 3 others. The deck sets xmu = 0.45 and caps the step at 0.1 ns, which ran all six and then all 60. The deck tightens reltol to 3e-4 because 1e-3 moved the trip point at 0.05 V by up to 2 mV.
 
-Nominal figures (schematic comparator and DAC, extracted array, signoff sim, comparator bench, no mismatch, run cmp_corners):
+Nominal figures (schematic comparator and DAC, extracted array, signoff sim, comparator bench, no mismatch, run cmp_corners2):
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset at 0.05 V | -2.26 mV | -1.46 mV | -2.03 mV | -1.72 mV | -1.81 mV |
-| offset at 0.41 V | -1.60 mV | -1.27 mV | -2.22 mV | -1.69 mV | -1.38 mV |
-| delay, worst | 0.89 ns | 1.49 ns | 0.67 ns | 1.15 ns | 1.20 ns |
+| offset at 0.05 V | -2.89 mV | -2.72 mV | -2.67 mV | -2.33 mV | -2.46 mV |
+| offset at 0.41 V | -2.12 mV | -1.18 mV | -2.12 mV | -1.58 mV | -1.26 mV |
+| delay, worst | 0.86 ns | 1.37 ns | 0.63 ns | 1.09 ns | 1.16 ns |
 
-The offsets are systematic and nearly the same at both common modes, so they shift every transition alike. The mismatch run (30 samples at ss, 1.08 V, 0 C and 85 C, signoff sim, run cmp_dt3) gave a value in all 60 samples:
+The offsets are systematic and lie within 1.5 mV of each other at the two common modes, so they shift every transition nearly alike. The mismatch run (30 samples at ss, 1.08 V, 0 C and 85 C, signoff sim on the drawn netlist, run cmp_D) gave a value in all 60 samples:
 
 | figure | ss, 0 C | ss, 85 C |
 |---|---|---|
-| offset at 0.05 V, mean and sigma | -1.64 mV, 2.33 mV | -1.61 mV, 2.66 mV |
-| offset at 0.05 V, range | -7.8 to +3.3 mV | -9.4 to +3.5 mV |
-| offset at 0.41 V, mean and sigma | -1.08 mV, 1.85 mV | -1.19 mV, 2.08 mV |
-| offset at 0.41 V, range | -5.1 to +2.0 mV | -6.0 to +2.8 mV |
-| delay, worst | 1.53 ns | 1.52 ns |
+| offset at 0.05 V, mean and sigma | -2.12 mV, 1.36 mV | -1.76 mV, 1.48 mV |
+| offset at 0.05 V, range | -4.6 to +0.6 mV | -4.3 to +0.8 mV |
+| offset at 0.41 V, mean and sigma | -1.50 mV, 1.17 mV | -1.23 mV, 1.37 mV |
+| offset at 0.41 V, range | -4.0 to +0.6 mV | -3.5 to +1.2 mV |
+| delay, worst | 1.38 ns | 1.41 ns |
 
-The project rows comparator_offset_low and comparator_offset_high hold both sigmas to 3 mV. Sample 29 gives the most negative offset at 0.05 V at both temperatures (-7.8 and -9.4 mV), about 3.5 sigma, and was not studied further.
+The project rows comparator_offset_low and comparator_offset_high hold both sigmas to 3 mV. The CI run repeats the mismatch run, and the README gives its figures.
 
 ## Design failures
 
 The PMOS StrongARM of the first column had an offset sigma of 7.0 to 7.2 mV at 0.05 V (ss, 30 samples). At 0.05 V its pair had about 0.6 V of overdrive and charged x1 and x2 to the tail within 100 ps, before the outputs moved, so its cross-coupled PMOS decided. In the present testbench four StrongARM sizings gave, at ss and 0 C over 30 samples: tail w 2 um l 0.13 um with pair w 8 um, 7.3 mV at 0.05 V and 1.6 mV at 0.41 V; a tail of w 1.5 um l 0.5 um, 6.1 and 2.9 mV with a 2.1 ns delay; pair w 16 um with latch PMOS w 4 um l 0.3 um and latch NMOS w 3 um l 0.5 um, 5.5 mV with the tail w 3 um l 0.5 um and 5.9 mV with the strong tail. The latch's own mismatch set the floor, so the first stage was replaced by the integrating preamplifier, which keeps a StrongARM-type latch as its second stage.
 
-The first version of the present bench drove CMPCLK from an ideal 100 ps edge through a 2 um rppd. The phase generator's NOR gives an edge of about 1 ns. With that edge and a single clock inverter the trip point at 0.05 V moved from -1.3 to -2.9 mV at ss, one 0 C sample lay at -23.5 mV, and the StrongARM sizings decided inputs of -33 mV high. The two added inverters bring the 0.05 V sigma from 4.8 to 2.3 mV at 0 C.
+The first two-stage comparator (pair w 10 um, M3 and M4 w 2 um) gave sigmas of 2.3 to 2.7 mV at 0.05 V with the bench's first CMPCLK. With the retimed phase generator's CMPCLK stage and SH stage copied into the bench, the same sizes gave 2.86 mV at 0 C and 3.10 mV at 85 C at 0.05 V (run cmp_mm3), above the row's 3 mV. On those draws at 85 C, M3 and M4 at w 4 um gave 2.67 mV, the pair at w 16 um 2.57 mV, and both 2.13 mV with 0.18 ns more delay. Both were kept, and the two clock inverters below were removed.
+
+The first version of the present bench drove CMPCLK from an ideal 100 ps edge through a 2 um rppd. The phase generator's NOR gives an edge of about 1 ns. With that edge and a single clock inverter the trip point at 0.05 V moved from -1.3 to -2.9 mV at ss, one 0 C sample lay at -23.5 mV, and the StrongARM sizings decided inputs of -33 mV high. Two inverters added in the comparator brought the 0.05 V sigma from 4.8 to 2.3 mV at 0 C. Once the phase generator squared CMPCLK itself they only added delay, and they were removed.
 
 In the whole column at tt the first comparator decided high with the line 4.8 mV below VTH at count 1 and 6.4 mV below at count 16. With the real line and DAC near the top of the range, CL rose by 86 mV at the CMPCLK rise and settled 38 mV up, while VTH rose by 20 mV, because the kick-back charge met about 55 fF of fast capacitance on CL but 0.52 pF directly on VTH. The replica of the line in the DAC, the pair bodies at VDD and the narrow tail removed the effect.
 

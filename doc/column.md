@@ -89,21 +89,58 @@ of the cycle bench was lost and count 16 read as count 1. The levels, history, e
 benches now begin with an idle cycle before the write, take each sample at the CMPCLK rise inside
 its own cycle, and fail when a cycle has no rise.
 
-**Wrong decision at fs, 85 C (open).** In the cycle bench at fs, 85 C, count 1 against code 9
-decides high, although the line was 3.6 mV below the threshold when sampled at the 10 % point of
-the CMPCLK rise. A rerun of that deck with the comparator's nodes saved shows two causes. CMPCLK
-rises slowly (about 1.2 ns from 10 to 90 %), so the StrongARM starts about 0.5 ns after the
-sample, and the line has risen 2.5 mV more by then, leaving about 1 mV of input. At the start of
-the evaluation the kick-back then lifts CL by about 42 mV and VTH by about 36 mV, so the replica
-leaves a 6 mV differential error, which the 1 mV input cannot outweigh. The comparator bench,
-with the line's and string's impedances but its own sharp clock, gives -0.1 mV at this corner.
-A faster CMPCLK edge, a longer share time and a closer replica are the candidates. The cycle row
-stays pending.
+**Wrong decision at fs, 85 C.** In the cycle bench at fs, 85 C, count 1 against code 9 decided
+high, although the line was 3.6 mV below the threshold when sampled at the 10 % point of the
+CMPCLK rise. CMPCLK then rose in about 1.2 ns from 10 to 90 %, so the StrongARM started about
+0.5 ns after the sample, when the line had risen 2.5 mV more, and its kick-back lifted CL about
+6 mV more than VTH. The phase generator now buffers CMPCLK to a 0.1 ns edge, and the two-stage
+comparator replaced the StrongARM. The cycle bench decides all its cases right at every corner.
+Its count 1 line now lies higher, so at fs, 85 C it takes codes with 5.8 and 8.0 mV of input and
+does not repeat the 3.6 mV case.
 
-**Lost mismatch samples (open).** In the levels mismatch run of the CI run, two of the sixty
-samples gave no value. In the ss, 0 C sample 5 the operating point failed (gmin and source
-stepping), the transient started from it, and the bench's digital vector sources then stayed
-unknown, so every bridge drove VDD/2 and no row was ever written. In the ss, 85 C sample 9
-ngspice stopped with "timestep too small" at 214.6 ns, naming VREF. Both rows stay pending. A
-nodeset of the latches' power-up states (or a start without the operating point) and trap
-integration in the column benches are the next steps.
+**Lost mismatch samples.** In the first column's CI run two of the sixty levels mismatch samples
+gave no value. In the ss, 0 C sample 5 the operating point failed and the bench's digital sources
+stayed unknown, so no row was ever written. In the ss, 85 C sample 9 ngspice stopped with
+"timestep too small" at 214.6 ns. The column benches now start the phase generator's latches and
+DOUT from their idle state by nodeset and integrate with trap. A later pedestal run at ff stopped
+with "timestep too small" at a CLK edge under trap, so the project's options also set xmu = 0.45,
+which damps trap's point-to-point ringing. At tt the levels lie within 0.49 mV of gear at reltol
+1e-4 with it and within 0.66 mV without (runs lev_tt_xmu, lev_tt_base, lev_tt_ref). The levels
+mismatch run then gave a value in all 60 samples, worst 0.029 LSB, monotonic, and a range margin
+of at least 3.23 codes (run lev_mm, schematic leaves and the extracted array, before the last
+comparator sizing).
+
+**Late decisions at ss.** With the two-stage comparator and the phase generator before its
+retiming, the function bench at ss found all 16 transitions but failed its timing check, because
+DOUT crossed mid-rail 0.1 ns before two CLK rises (run function_ss). After the retiming it passed
+(run function_ss2).
+
+## Range margin
+
+The levels bench prints the range margin in codes at both ends, from the measured vref_i: level
+0 against tap 0 and level 16 against tap 63. The share switches' charge lifts every level, so the
+margin at the top was the smaller one at ff. Two changes centre the range. The string's longer
+units raise vref_i from 0.42 to 0.44 V, which lifts the taps more than the levels, and a 20.6 fF
+cap_cmim on CL (xtrim, 3.65 um square) lowers the level gain. The DAC's replica of the line
+carries the same trim. The project rows range_margin and range_margin_mismatch hold the margin to
+two codes at every corner and in every sample of the ss mismatch run.
+
+## Crossings
+
+`make crossings` ran the pedestal, phase and cycle benches once at four crossings of the
+operating window outside the locked corners (schematic leaves, extracted array, signoff sim
+through scripts/crossings.py, run of this commit's parent). Every bench ran and every cycle case
+decided right.
+
+| crossing | pedestal | compute phase | CMPCLK after CLK | cycle |
+|---|---|---|---|---|
+| ss, 1.08 V, 0 C, bcs passives | 0.155 LSB | 7.55 ns | 13.89 ns | 15.84 ns |
+| ff, 1.32 V, 85 C, wcs passives | 0.058 LSB | 9.63 ns | 14.10 ns | 14.92 ns |
+| ss, 1.08 V, 85 C, wcs passives | 0.187 LSB | 9.06 ns | 15.84 ns | 17.72 ns |
+| ff, 1.08 V, 0 C, bcs passives | 0.101 LSB | 7.12 ns | 11.43 ns | 12.90 ns |
+
+The compute phase runs from the CS rise to the CSF rise, and CMPCLK from the CLK rise at the pin,
+in the phase bench. The shortest compute phase, 7.12 ns at ff, 1.08 V, 0 C with bcs passives,
+still left the units within 0.22 mV of their row level when the ramp began (pedestal bench,
+settle_mv), and the largest distance was 0.94 mV at ss, 85 C. No row missed at a crossing, so
+none was added. The levels, history and energy benches were not run at the crossings.
