@@ -6,9 +6,11 @@ Each row holds an 8T bitcell whose read port ANDs the stored weight with the row
 A compute switch charges the row's cap_cmim unit capacitor to ground or to the 0.5 V reference,
 and opens under a controlled gate ramp, so that most of its channel charge returns to the driven
 node (Sheu and Hu, "Switch-Induced Error Voltage on a Switched Capacitor", Section II). Share
-switches then merge the sixteen units onto the column line, and a PMOS-input StrongARM
-comparator judges the line against a tap of a 6-bit rppd resistor string fed from the same
-reference. The main figure is a 17-level transfer, 0 to 16 active products.
+switches then merge the sixteen units onto the column line, and a comparator with a PMOS-input
+integrating first stage and a StrongARM-type latch judges the line against a tap of a 6-bit rppd
+resistor string fed from the same reference. The main figure is a 17-level transfer, 0 to 16
+active products. The specification names a PMOS-input StrongARM. Its first stage was replaced
+because no StrongARM sizing held the offset at the bottom of the range (design review F4).
 
 ```
 VREF --(1 kOhm, bench)--+-- vref_i -----------------------------+
@@ -17,7 +19,7 @@ A[i]   -> rowdrv[i] -> AL[i]                 dac: 64 rppd units, 8x8 mux <- TH[5
 WLS[i] -> rowdrv[i] -> WL[i]                      VTH with a cap_cmim line replica
 DIN, WEN -> wrdrv -> BL, BLB                                     |
 bitcell[i]: D[i] = AL[i] if W = 1, else 0                        v
-carray: D[i] -MC- T[i] =C_u= VSS, T[i] -MS- CL ------------> cmp (INP)  -> NOR SR latch -> DOUT
+carray: D[i] -MC- T[i] =C_u= VSS, T[i] -MS- CL ------------> cmp (INP) -> NAND SR latch -> DOUT
         CS <- gdrv (ramped fall)      WLP, RSTL, SH, CMPCLK <- phase <- CLK, CS-low detector
 seq (SystemVerilog): registers the inputs; test mode writes ones, steps the count, searches TH
 ```

@@ -83,4 +83,4 @@ The mismatch run of the dac testbench (30 samples at ss, 1.08 V, at 0 C and at 8
 
 ## Not run
 
-The settling was not run at sf or fs, nor with the comparator clocked, so kick-back during the comparison is not part of the settling figures. The SH wiring capacitor (22 fF) is the schematic's estimate, against 22.7 fF extracted on the drawn array's SH, and was not changed. The decoder's switching energy was not measured on its own.
+The settling was not run at sf or fs, nor with the comparator clocked, so kick-back during the comparison is not part of the settling figures. The SH wiring capacitor (22 fF) is the schematic's estimate, against 22.7 fF extracted on the drawn array's SH, and was not changed. The replica's SH copy is still a single 2 um PMOS pull-up, while the retimed phase generator drives SH through two stacked 1.5 um PMOS, and it was not matched again. The decoder's switching energy was not measured on its own.
