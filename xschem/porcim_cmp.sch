@@ -14,7 +14,7 @@ T {pair w 16u l 0.3u, 4 fingers: 4.8 um2 for 1.4 mV of pair offset,
 low vt at l 0.3u for headroom at 0.41 V, fingers halve
 the drain and tail junctions, body at VDD} -420 -300 0 0 0.2 0.2 {}
 T {d1, d2 reset low: small, light load on the integrating nodes} -330 -20 0 0 0.2 0.2 {}
-T {inputs w 4u l 0.5u: 2 um2, nmos vt mismatch
+T {inputs w 2u l 0.5u: nmos vt mismatch
 over the first stage gain, and no current
 until d1, d2 pass vt, so no crowbar} 140 40 0 0 0.2 0.2 {}
 T {latch n w 1u l 0.3u, p w 1u l 0.3u:
@@ -133,11 +133,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 1 {name=M5 l=0.3u w=1u ng=1 m=1 model=
 C {lab_pin.sym} 400 -130 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -130 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -30 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -30 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l30 lab=d1}
 C {lab_pin.sym} 400 0 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 400 -30 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -30 0 1 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -30 0 1 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l33 lab=d2}
 C {lab_pin.sym} 600 0 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=l35 lab=VSS}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {123 ohm units, 7.9 kohm in all: 57 ua of string current, settles by cmpclk} 40 -120 0 0 0.2 0.2 {}
+T {147 ohm units, 9.4 kohm in all: 48 ua of string current, settles by cmpclk} 40 -120 0 0 0.2 0.2 {}
 T {l 0.5u passes 0.45 v at ss, w 4u keeps junctions off the taps} 240 100 0 0 0.2 0.2 {}
 T {w 8u, junctions sit on the slow units node} 540 160 0 0 0.2 0.2 {}
 T {with the mb junctions, the line's 16 units} 680 250 0 0 0.2 0.2 {}
@@ -104,7 +104,7 @@ N 1660 610 1660 590 {}
 N 1660 770 1660 790 {}
 N 1560 690 1600 690 {}
 N 1660 690 1760 690 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R[63:0] w=4u l=1.63u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R[63:0] w=4u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -80 1 0 {name=l1 lab=vref,tap[63:1]}
 C {iopin.sym} -120 -140 0 1 {name=l2 lab=vref}
 C {lab_pin.sym} -60 -140 0 1 {name=l3 lab=vref}

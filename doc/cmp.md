@@ -30,14 +30,14 @@ The schematic (xschem/porcim_cmp.sch) is drawn with wires and a symbol, left to 
 | M0 | w 1.7 um, l 0.5 um | about 40 uA at ss by hand, holds the pair near weak inversion at 0.05 V |
 | M1, M2 | w 16 um, l 0.3 um, 4 fingers, body at VDD | 4.8 um2 for about 1.4 mV of pair offset, threshold 40 mV below minimum length for headroom at 0.41 V |
 | MR1, MR2 | w 0.3 um, l 0.13 um | d1, d2 reset, light load on the integrating nodes |
-| M3, M4 | w 4 um, l 0.5 um | latch inputs, 2 um2, no current until d1 or d2 passes a threshold, so no crowbar |
+| M3, M4 | w 2 um, l 0.5 um | latch inputs, no current until d1 or d2 passes a threshold, so no crowbar |
 | M5, M6, M7, M8 | w 1 um, l 0.3 um | latch, length above minimum against its mismatch |
 | MR3, MR4 | w 0.5 um, l 0.13 um | latch outputs reset high |
 | NAND2 latch | parallel p 1 um, series n 1 um | DOUT is its set node and drives the sequencer input |
 
 ## Hand calculations
 
-The mismatch parameters of the PDK give 2.2 mV / sqrt(W L) for each PMOS threshold and 3.9 mV / sqrt(W L) for each NMOS (W L in um2). The pair alone gives sqrt(2) x 2.2 / sqrt(4.8) = 1.4 mV. M3 and M4 give sqrt(2) x 3.9 / sqrt(2) = 3.9 mV at their gates, which the first stage divides by its gain. With the pair near weak inversion (gm / I near 20 /V) and d1, d2 integrating to the NMOS threshold of about 0.4 V, that gain is several times, so M3 and M4 add well under 1 mV and the latch devices less. The expected sigma is therefore about 1.5 mV at both common modes. The old pair threshold sweep (ss, 0 C, 100 nA times W/L) gave 0.483 V at l 0.13 um, 0.441 V at l 0.3 um and 0.427 V at l 0.5 um.
+The mismatch parameters of the PDK give 2.2 mV / sqrt(W L) for each PMOS threshold and 3.9 mV / sqrt(W L) for each NMOS (W L in um2). The pair alone gives sqrt(2) x 2.2 / sqrt(4.8) = 1.4 mV. M3 and M4 give sqrt(2) x 3.9 / sqrt(1) = 5.5 mV at their gates, which the first stage divides by its gain. With the pair near weak inversion (gm / I near 20 /V) and d1, d2 integrating to the NMOS threshold of about 0.4 V, that gain is several times, so M3 and M4 add about 1 mV and the latch devices less. The expected sigma is therefore about 1.7 mV at both common modes. The old pair threshold sweep (ss, 0 C, 100 nA times W/L) gave 0.483 V at l 0.13 um, 0.441 V at l 0.3 um and 0.427 V at l 0.5 um.
 
 ## Verification
 
@@ -47,23 +47,23 @@ At each common mode the first cycle aims 30 mV above VTH with DOUT low, the seco
 
 Trap integration rang point to point after some decisions and stopped with a timestep too small in 3 of the 60 ss mismatch samples, and gear stopped in 3 others. The deck sets xmu = 0.45 and caps the step at 0.1 ns, which ran all six and then all 60. The deck tightens reltol to 3e-4 because 1e-3 moved the trip point at 0.05 V by up to 2 mV.
 
-Nominal figures (schematic comparator and DAC, extracted array, signoff sim, comparator bench, no mismatch, run cmp_corners2):
+Nominal figures (schematic comparator and DAC, extracted array, signoff sim, comparator bench, no mismatch, run cmp_corners3):
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| offset at 0.05 V | -2.89 mV | -2.72 mV | -2.67 mV | -2.33 mV | -2.46 mV |
-| offset at 0.41 V | -2.12 mV | -1.18 mV | -2.12 mV | -1.58 mV | -1.26 mV |
-| delay, worst | 0.86 ns | 1.37 ns | 0.63 ns | 1.09 ns | 1.16 ns |
+| offset at 0.05 V | -2.25 mV | -2.06 mV | -2.66 mV | -2.31 mV | -2.44 mV |
+| offset at 0.41 V | -1.91 mV | -1.58 mV | -1.97 mV | -1.97 mV | -1.67 mV |
+| delay, worst | 0.78 ns | 1.29 ns | 0.62 ns | 1.03 ns | 1.11 ns |
 
-The offsets are systematic and lie within 1.5 mV of each other at the two common modes, so they shift every transition nearly alike. The mismatch run (30 samples at ss, 1.08 V, 0 C and 85 C, signoff sim on the drawn netlist, run cmp_D) gave a value in all 60 samples:
+The offsets are systematic and lie within 0.7 mV of each other at the two common modes, so they shift every transition nearly alike. The mismatch run (30 samples at ss, 1.08 V, 0 C and 85 C, signoff sim on the drawn netlist with the 7.89 kOhm string of the time, run cmp_E) gave a value in all 60 samples:
 
 | figure | ss, 0 C | ss, 85 C |
 |---|---|---|
-| offset at 0.05 V, mean and sigma | -2.12 mV, 1.36 mV | -1.76 mV, 1.48 mV |
-| offset at 0.05 V, range | -4.6 to +0.6 mV | -4.3 to +0.8 mV |
-| offset at 0.41 V, mean and sigma | -1.50 mV, 1.17 mV | -1.23 mV, 1.37 mV |
-| offset at 0.41 V, range | -4.0 to +0.6 mV | -3.5 to +1.2 mV |
-| delay, worst | 1.38 ns | 1.41 ns |
+| offset at 0.05 V, mean and sigma | -1.88 mV, 1.62 mV | -1.54 mV, 1.85 mV |
+| offset at 0.05 V, range | -5.2 to +0.6 mV | -5.6 to +1.5 mV |
+| offset at 0.41 V, mean and sigma | -1.50 mV, 1.23 mV | -1.34 mV, 1.46 mV |
+| offset at 0.41 V, range | -4.0 to +0.6 mV | -4.0 to +1.2 mV |
+| delay, worst | 1.29 ns | 1.35 ns |
 
 The project rows comparator_offset_low and comparator_offset_high hold both sigmas to 3 mV. The CI run repeats the mismatch run, and the README gives its figures.
 
@@ -71,7 +71,7 @@ The project rows comparator_offset_low and comparator_offset_high hold both sigm
 
 The PMOS StrongARM of the first column had an offset sigma of 7.0 to 7.2 mV at 0.05 V (ss, 30 samples). At 0.05 V its pair had about 0.6 V of overdrive and charged x1 and x2 to the tail within 100 ps, before the outputs moved, so its cross-coupled PMOS decided. In the present testbench four StrongARM sizings gave, at ss and 0 C over 30 samples: tail w 2 um l 0.13 um with pair w 8 um, 7.3 mV at 0.05 V and 1.6 mV at 0.41 V; a tail of w 1.5 um l 0.5 um, 6.1 and 2.9 mV with a 2.1 ns delay; pair w 16 um with latch PMOS w 4 um l 0.3 um and latch NMOS w 3 um l 0.5 um, 5.5 mV with the tail w 3 um l 0.5 um and 5.9 mV with the strong tail. The latch's own mismatch set the floor, so the first stage was replaced by the integrating preamplifier, which keeps a StrongARM-type latch as its second stage.
 
-The first two-stage comparator (pair w 10 um, M3 and M4 w 2 um) gave sigmas of 2.3 to 2.7 mV at 0.05 V with the bench's first CMPCLK. With the retimed phase generator's CMPCLK stage and SH stage copied into the bench, the same sizes gave 2.86 mV at 0 C and 3.10 mV at 85 C at 0.05 V (run cmp_mm3), above the row's 3 mV. On those draws at 85 C, M3 and M4 at w 4 um gave 2.67 mV, the pair at w 16 um 2.57 mV, and both 2.13 mV with 0.18 ns more delay. Both were kept, and the two clock inverters below were removed.
+The first two-stage comparator (pair w 10 um, M3 and M4 w 2 um) gave sigmas of 2.3 to 2.7 mV at 0.05 V with the bench's first CMPCLK. With the retimed phase generator's CMPCLK stage and SH stage copied into the bench, the same sizes gave 2.86 mV at 0 C and 3.10 mV at 85 C at 0.05 V (run cmp_mm3), above the row's 3 mV. On those draws at 85 C, M3 and M4 at w 4 um gave 2.67 mV, the pair at w 16 um 2.57 mV, and both 2.13 mV with 0.18 ns more delay. Both were kept at first and the two clock inverters below were removed, which gave 1.36 and 1.48 mV at 0.05 V (run cmp_D). The comparator then took 0.31 pJ of the column's 2.11 pJ at tt (energy bench with the comparator on its own supply), against about 0.12 pJ for the StrongARM, so M3 and M4 went back to w 2 um. That cost about 0.3 mV of sigma and saved 0.05 pJ and 0.08 ns.
 
 The first version of the present bench drove CMPCLK from an ideal 100 ps edge through a 2 um rppd. The phase generator's NOR gives an edge of about 1 ns. With that edge and a single clock inverter the trip point at 0.05 V moved from -1.3 to -2.9 mV at ss, one 0 C sample lay at -23.5 mV, and the StrongARM sizings decided inputs of -33 mV high. Two inverters added in the comparator brought the 0.05 V sigma from 4.8 to 2.3 mV at 0 C. Once the phase generator squared CMPCLK itself they only added delay, and they were removed.
 

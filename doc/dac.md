@@ -20,7 +20,7 @@ VTH carries a replica of the column line, so that the comparator's kick-back cha
 
 | device | size | reason |
 |---|---|---|
-| R[63:0] | rppd w 4 um, l 1.63 um (123 ohm) | 7.89 kOhm in all sets 0.50 pJ a cycle and the settling time constant |
+| R[63:0] | rppd w 4 um, l 2 um (147 ohm) | 9.43 kOhm in all sets 0.43 pJ a cycle and the settling time constant |
 | MA[63:0] | w 4 um, l 0.5 um | passes 0.45 V at ss and sf, narrow to keep junction capacitance off the taps |
 | MB[7:0] | w 8 um, l 0.5 um | passes 0.45 V, wider because only eight junctions load the units node |
 | C[13:0] | cap_cmim 4 um by 4 um | with the MB junctions, replica of the 16 line units |
@@ -37,9 +37,9 @@ VTH carries a replica of the column line, so that the comparator's kick-back cha
 
 ## Hand calculations
 
-A unit is 70e-6/w + 260 l/(w + 6 nm) = 123.3 ohm, so the string is 7.89 kOhm. With the bench's 0.995 kOhm source, the string current is 0.5 V / 8.89 kOhm = 56.3 uA and vref_i is 0.444 V. The string energy is vref_i times the current times 20 ns, 0.50 pJ at tt. A tap step is vref_i/64 = 6.94 mV, so 0.1 of a level step (2.3 mV) is about a third of a tap step. The first string (l 1 um, 5.27 kOhm) drew 79.8 uA and 0.67 pJ, and the longer units took the column's energy under 2 pJ (see the column note).
+A unit is 70e-6/w + 260 l/(w + 6 nm) = 147.3 ohm, so the string is 9.43 kOhm. With the bench's 0.995 kOhm source, the string current is 0.5 V / 10.42 kOhm = 48.0 uA and vref_i is 0.452 V. The string energy is vref_i times the current times 20 ns, 0.43 pJ at tt. A tap step is vref_i/64 = 7.07 mV, so 0.1 of a level step (2.3 mV) is about a third of a tap step. The first string (l 1 um, 5.27 kOhm) drew 79.8 uA and 0.67 pJ, and a second (l 1.63 um, 7.89 kOhm) 56.3 uA and 0.50 pJ. The longer units took the column's energy under 2 pJ (see the column note).
 
-The worst Thevenin resistance is near mid-scale: (3.94 k + 1 k) in parallel with 3.94 k gives 2.19 kOhm, and the two switches add about 0.7 kOhm at 0.22 V at tt. With the first string the measured low-frequency impedance at VTH was 2.29 kOhm at code 32 at tt, against 1.53 kOhm by hand. The settling tail is slower than this resistance times the 0.52 pF on VTH (1.2 ns) because the seven other group buses, about 60 fF each, hang on taps of the same string. The AC pole of the VTH impedance gives the time constants below, and the settling time is the time constant times ln(step / 2.5 mV). They were measured with the sixteen units directly on VTH, before the line replica.
+The worst Thevenin resistance is near mid-scale: (4.71 k + 1 k) in parallel with 4.71 k gives 2.58 kOhm, and the two switches add about 0.7 kOhm at 0.22 V at tt. With the first string the measured low-frequency impedance at VTH was 2.29 kOhm at code 32 at tt, against 1.53 kOhm by hand. The settling tail is slower than this resistance times the 0.52 pF on VTH (1.2 ns) because the seven other group buses, about 60 fF each, hang on taps of the same string. The AC pole of the VTH impedance gives the time constants below, and the settling time is the time constant times ln(step / 2.5 mV). They were measured with the sixteen units directly on VTH, before the line replica.
 
 The sixteen replica share switches in parallel are about 370 Ohm at 0.05 V and 625 Ohm at 0.39 V (tt), as on the line, so VTH follows the units node within about 30 ps. In an AC test at 10 GHz, VTH shows about 45 fF against about 55 fF on CL (tt and ss), and its resistive part matches the line's to 5 %. The trim was first set by the comparator testbench, whose trip point moves by 0.1 to 0.25 mV per fF on VTH, and the 32 fF that it settled on equalled the line's estimated wiring. CW now equals the drawn line's extracted wiring plus the line's trim capacitor.
 
@@ -59,17 +59,17 @@ The dac testbench sweeps the 64 codes in DC and then steps the code in a transie
 | figure | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ff, 1.32 V, 85 C | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
 | monotonic | 1 | 1 | 1 | 1 |
-| tap 63 | 437.0 mV | 436.8 mV | 437.1 mV | 436.5 mV |
-| tap step, mean | 6.937 mV | 6.933 mV | 6.931 mV | 6.927 mV |
-| tap step, min to max | 6.930 to 6.939 mV | 6.933 to 6.933 mV | 6.682 to 7.011 mV | 6.902 to 6.935 mV |
-| vref_i | 443.9 mV | 443.7 mV | 443.8 mV | 443.4 mV |
-| string current | 56.3 uA | 51.9 uA | 61.9 uA | 51.7 uA |
-| string energy | 0.500 pJ | 0.460 pJ | 0.549 pJ | 0.459 pJ |
-| settling, 0 to 63 | 7.01 ns | 9.38 ns | 6.12 ns | 10.77 ns |
-| settling, 63 to 0 | 2.30 ns | 2.76 ns | 2.29 ns | 3.72 ns |
-| settling, 0 to 32 | 9.52 ns | 11.13 ns | 8.44 ns | 11.94 ns |
+| tap 63 | 445.2 mV | 445.0 mV | 445.2 mV | 444.8 mV |
+| tap step, mean | 7.066 mV | 7.064 mV | 7.059 mV | 7.060 mV |
+| tap step, min to max | 7.058 to 7.068 mV | 7.063 to 7.064 mV | 6.780 to 7.150 mV | 7.032 to 7.069 mV |
+| vref_i | 452.2 mV | 452.1 mV | 452.0 mV | 451.9 mV |
+| string current | 48.0 uA | 44.2 uA | 52.8 uA | 44.0 uA |
+| string energy | 0.434 pJ | 0.399 pJ | 0.478 pJ | 0.397 pJ |
+| settling, 0 to 63 | 7.42 ns | 9.95 ns | 6.47 ns | 11.36 ns |
+| settling, 63 to 0 | 2.38 ns | 2.85 ns | 2.36 ns | 3.82 ns |
+| settling, 0 to 32 | 11.05 ns | 12.89 ns | 9.76 ns | 13.72 ns |
 
-Every figure comes from the schematic DAC and comparator, with the mismatch samples off (signoff sim, dac bench, runs dac_c and dac_ss85, with the deck's reltol). Settling is timed from the 50 % point of the first TH edge. The 7.89 kOhm string settles 1.5 to 3 ns more slowly than the first one (6.95, 8.15 and 6.22 ns from 0 to 32 at tt, ss and ff), and at ss and 85 C the 0 to 32 step leaves about 4 ns before a CMPCLK at 16 ns. In the column the code changes at the CLK rise, and the cycle bench steps it from the far end of the range in the measured cycle. At ff and 85 C the off switches leak enough to lift tap 0 to 0.46 mV and to spread the tap steps by 5 %, which leaves the taps monotonic.
+Every figure comes from the schematic DAC and comparator, with the mismatch samples off (signoff sim, dac bench, runs dac_c2 and dac_ss85b, with the deck's reltol). Settling is timed from the 50 % point of the first TH edge. The 9.43 kOhm string settles 3 to 4 ns more slowly than the first one (6.95, 8.15 and 6.22 ns from 0 to 32 at tt, ss and ff). At ss and 85 C the 0 to 32 step leaves about 2 ns before CMPCLK, which rises about 15.8 ns after CLK there (column note, crossings). In the column the code changes at the CLK rise, and the cycle bench steps it from the far end of the range in the measured cycle. At ff and 85 C the off switches leak enough to lift tap 0 to 0.46 mV and to spread the tap steps by 5 %, which leaves the taps monotonic.
 
 ## Design failures
 
