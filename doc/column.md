@@ -47,12 +47,24 @@ only about 60 fF of the line is fast (each unit capacitor sits behind its share 
 while VTH carries the replica capacitors directly. The fix is in the comparator and the DAC's
 replica (see their notes). With both fixes the cycle bench decides correctly at tt, in 14.9 ns at 0 C and 15.7 ns at 85 C.
 
-**Energy.** The energy bench gave 2.79 pJ per operation at tt against the 2 pJ limit. A run with
-each block on its own supply put 1.48 pJ in the phase generator (RC timers and their slicers'
+**Energy.** The energy bench first gave 2.79 pJ per operation at tt against the 2 pJ limit. A run
+with each block on its own supply put 1.48 pJ in the phase generator (RC timers and their slicers'
 crowbar current), 0.49 pJ in the gate driver (hold timer and bias leg), 0.8 pJ in the threshold
 string and 0.1 pJ in the comparator. The phase generator was rebuilt around one distributed rppd
 line and a capacitive detector reference, and the gate driver samples its bias and times its hold
-with a small replica (see their notes). The energy bench now gives 1.448 pJ at tt.
+with a small replica (see their notes), which gave 1.448 pJ. That bench never wrote a row or
+changed the code. Run as the specification's cycle (each operation writes a row so that its cell
+flips, moves to a new code, the first two between 63 and 0, and drives new activations) it gave
+2.06 pJ. Longer string units (7.89 kOhm) brought it to 1.897 pJ, the retimed phase generator to
+1.933 pJ, and the two-stage comparator, first sized for the offset alone, back up to 2.115 pJ
+(CI run of that commit). With the comparator's latch inputs at w 2 um and 9.43 kOhm in the string
+the bench gives 1.973 pJ with the write and 1.720 pJ without (run en_final, tt, schematic leaves
+and the extracted array). With the comparator, the phase generator and the DAC on supplies of
+their own, the same operation splits into 0.25 pJ in the comparator, 0.55 pJ in the phase
+generator and 0.31 pJ in the DAC's decoders and select lines (scratch copy of the energy deck).
+The reference source delivers about 0.48 pJ (0.5 V times the string's 48 uA over 20 ns), which
+leaves about 0.39 pJ for the gate driver, the row and write drivers and the bitcells. The row is met by 1.3 %, so the wiring of the leaves, which is not
+extracted, has no margin left in it.
 
 **Bench cost.** A PSP transistor costs about 10 us of ngspice time per Newton iteration, so a
 20 ns cycle of the whole column (about 750 transistors) costs about 12 s at tt. A transient step

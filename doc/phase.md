@@ -179,7 +179,7 @@ The run latch has no reset. At power-up it can start anywhere between its states
 
 ## Energy
 
-The phase bench integrates the current of the phase and gdrv supplies over one cycle (1.2 V at tt): phase 0.33 pJ and gdrv 0.24 pJ in a cycle without a write, phase 0.56 pJ in one with a write. With a 20 ps step the phase supply takes 0.332 pJ at tt without a write, against 0.298 pJ before. Variants with one change each put about 0.02 pJ of the rise in the detector and about 0.01 pJ in the wider SH gate. The energy bench gives 1.933 pJ at tt, against 1.897 pJ before.
+The phase bench integrates the current of the phase and gdrv supplies over one cycle (1.2 V at tt): phase 0.33 pJ and gdrv 0.24 pJ in a cycle without a write, phase 0.56 pJ in one with a write. With a 20 ps step the phase supply takes 0.332 pJ at tt without a write, against 0.298 pJ before. Variants with one change each put about 0.02 pJ of the rise in the detector and about 0.01 pJ in the wider SH gate. The energy bench gave 1.933 pJ at tt, against 1.897 pJ before, both with the StrongARM comparator and the 7.89 kOhm string (the column note has the present figure). With the phase generator on its own supply the energy bench puts 0.55 pJ per operation in it, with the write.
 
 ## Design failures
 
