@@ -7,7 +7,7 @@ porcim energy per operation
 avectors [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d a8_d a9_d a10_d a11_d a12_d a13_d a14_d a15_d wls0_d wls1_d wls2_d wls3_d wls4_d wls5_d wls6_d wls7_d wls8_d wls9_d wls10_d wls11_d wls12_d wls13_d wls14_d wls15_d wen_d din_d th0_d th1_d th2_d th3_d th4_d th5_d] energy_vectors
 
 .save v(vdd) v(vref_src) i(vdd) i(vref)
-* a 0.2 ns step cap, as in the levels bench
+* a 0.2 ns step cap, as in the function bench
 .tran 0.5n 740n 0 0.2n
 
 .control

@@ -15,7 +15,7 @@ adecision [DOUT] [dout_d] decision_edge
 asequencer [dout_d clk_d] [wen_d din_d th0_d th1_d th2_d th3_d th4_d th5_d a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d a8_d a9_d a10_d a11_d a12_d a13_d a14_d a15_d wls0_d wls1_d wls2_d wls3_d wls4_d wls5_d wls6_d wls7_d wls8_d wls9_d wls10_d wls11_d wls12_d wls13_d wls14_d wls15_d] sequencer
 
 .save v(vdd) v(CLK) v(DOUT) v(xcol.cl) v(xcol.vth) v(xcol.cs) v(xcol.csf) v(xcol.sh) v(xcol.rstl) v(xcol.wlp) v(xcol.cmpclk)
-* a 0.2 ns step cap, as in the levels bench
+* a 0.2 ns step cap: trap without one stopped with timestep too small at the CS ramp's start at ss
 .tran 0.5n 2.9u 0 0.2n
 
 .control

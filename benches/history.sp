@@ -5,12 +5,11 @@ porcim line levels after count 0 and after count 16
 .model history_vectors d_source(input_file="$ROOT/benches/history.vec")
 avectors [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d a8_d a9_d a10_d a11_d a12_d a13_d a14_d a15_d wls0_d wls1_d wls2_d wls3_d wls4_d wls5_d wls6_d wls7_d wls8_d wls9_d wls10_d wls11_d wls12_d wls13_d wls14_d wls15_d wen_d din_d th0_d th1_d th2_d th3_d th4_d th5_d] history_vectors
 
-* trap stopped with timestep too small at 928 ns at ff, and at 88 ns with reltol 5e-4. gear at reltol 1e-4
-* runs through in about twice the time
-.option method=gear reltol=1e-4
+* trap without a step cap stopped with timestep too small at 928 ns at ff. with the levels bench's
+* 0.1 ns cap it runs through, 0.0239 LSB against 0.0231 under gear at reltol 1e-4, in under half the time
 
 .save v(vdd) v(VREF) v(xcol.cl) v(xcol.cmpclk)
-.tran 0.5n 1.401u
+.tran 0.5n 1.401u 0 0.1n
 
 .control
 run

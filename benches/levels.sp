@@ -6,9 +6,9 @@ porcim line levels
 avectors [a0_d a1_d a2_d a3_d a4_d a5_d a6_d a7_d a8_d a9_d a10_d a11_d a12_d a13_d a14_d a15_d wls0_d wls1_d wls2_d wls3_d wls4_d wls5_d wls6_d wls7_d wls8_d wls9_d wls10_d wls11_d wls12_d wls13_d wls14_d wls15_d wen_d din_d th0_d th1_d th2_d th3_d th4_d th5_d] levels_vectors
 
 .save v(vdd) v(VREF) v(xcol.cl) v(xcol.cmpclk)
-* a 0.2 ns step cap: trap stopped with timestep too small at the CS ramp's start in one ss mismatch sample
-* of the levels bench and in the function bench at ss, and ran through both with it at the same cost
-.tran 0.5n 381n 0 0.2n
+* a 0.1 ns step cap: trap stopped with timestep too small at the CS ramp's start in one ss mismatch
+* sample with no cap, and at ff at 68.5 ns, naming vref, with a 0.2 ns cap
+.tran 0.5n 381n 0 0.1n
 
 .control
 run

@@ -146,7 +146,8 @@ def deck(title, vector_file, cycles, control):
         f'.model cycle_vectors d_source(input_file="{vector_file}")',
         f"avectors [{digital}] cycle_vectors",
         ".save v(vdd) v(CLK) v(DOUT) v(VREF) v(xcol.cl) v(xcol.vth) v(xcol.cmpclk)",
-        f".tran 20p {len(cycles) * PERIOD_NS:g}n",
+        # a 0.1 ns step cap: at ss, 0 C the cycle reads 17.725 ns against 17.755 ns with 20 ps steps, in 43 % of the time
+        f".tran 0.1n {len(cycles) * PERIOD_NS:g}n 0 0.1n",
         ".control",
         "run",
         "let early = 0.1 * v(vdd)[0]",

@@ -67,10 +67,14 @@ leaves about 0.39 pJ for the gate driver, the row and write drivers and the bitc
 extracted, has no margin left in it.
 
 **Bench cost.** A PSP transistor costs about 10 us of ngspice time per Newton iteration, so a
-20 ns cycle of the whole column (about 750 transistors) costs about 12 s at tt. A transient step
-cap of 20 ps (ngspice takes the print step as the largest step) had doubled that, and every
-column bench now uses a print step of 0.5 ns. The function bench (about 140 cycles) takes more
-than 30 minutes a corner, so its time limit is 90 minutes.
+20 ns cycle of the whole column (about 750 transistors) costs about 8 s at tt on one core. A
+levels run at tt took 21,400 iterations over 6,094 time points (823 rejected) and spent 82 % of
+its 162 s loading the devices (run lev_tt_acct, one core). ngspice takes the print step as the
+largest step, and the cycle bench still printed at 20 ps: with a 0.1 ns cap it reads 17.725 ns
+at ss, 0 C against 17.755 ns, in 2.1 minutes against 4.8 (runs cyc_new, cyc_old). A reltol of
+2e-3 cut a levels run by 9 % and moved level 16 by 0.4 mV (run lev_tt_rt2), and was not taken.
+The function bench (about 140 cycles) takes 12 to 17 minutes a corner, so its time limit is 90
+minutes.
 
 **Sequencer clocked twice.** The function bench's adc_bridge had an unknown band between 0.3
 and 0.7 VDD, so CLK passed through an unknown state at every edge and the registers were
@@ -121,6 +125,12 @@ which damps trap's point-to-point ringing. At tt the levels lie within 0.49 mV o
 mismatch run then gave a value in all 60 samples, worst 0.029 LSB, monotonic, and a range margin
 of at least 3.23 codes (run lev_mm, schematic leaves and the extracted array, before the last
 comparator sizing).
+Trap then stopped at the CS ramp's start in one ss mismatch sample of the levels bench and in the
+function bench at ss. A 0.2 ns step cap ran both through, but the next CI run stopped the levels
+bench at ff at 68.5 ns, naming VREF. With a 0.1 ns cap the levels bench runs at ff (0.011 LSB,
+against 0.0135 LSB with no cap; runs lev_ff_cap1, lev_ff_nocap). The history bench, which trap
+had stopped at 928 ns at ff, runs with the same cap at 0.0239 LSB against 0.0231 LSB under gear
+at reltol 1e-4 (run hist_ff_cap1), and no longer needs gear.
 
 **Late decisions at ss.** With the two-stage comparator and the phase generator before its
 retiming, the function bench at ss found all 16 transitions but failed its timing check, because
