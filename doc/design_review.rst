@@ -68,10 +68,9 @@ test is not built yet names the pending row that holds it.
      - The first bench list came to about 230 core-minutes, twice the 120-minute limit on a
        2-core machine.
      - serious
-     - Levels in one transient, the dac bench at DC, faults aimed at short benches. Not enough:
-       a PSP transistor costs about 10 us a Newton iteration, the whole signoff came to about
-       420 core-minutes (levels 216, function 75, cycle 56), and it stays open under the key
-       ci-time in the pending list.
+     - Levels in one transient, the dac bench at DC, faults aimed at short benches. Not enough
+       at first: a PSP transistor costs about 10 us a Newton iteration, and the first column's
+       signoff came to about 420 core-minutes. See C1 for the cuts.
      - .ci/run prints its wall time, and the README records the core-minutes of each bench.
    * - M1
      - A level that falls on a tap gives the comparator no input, so the cycle figure is
@@ -213,6 +212,9 @@ test is not built yet names the pending row that holds it.
        minutes before the extraction, faults, model and logic benches.
      - serious
      - Trap integration with xmu 0.45 (the levels at tt within 0.49 mV of gear at reltol 1e-4),
-       no rows, corners or samples dropped.
-     - The bench-cost table of the README; ci-time stays pending while the run exceeds 200
-       core-minutes.
+       step caps of 0.1 ns in place of the cycle bench's 20 ps print step (17.725 against
+       17.755 ns at ss, 0 C) and of gear at reltol 1e-4 in the history bench, no rows, corners
+       or samples dropped. CI run C2 came to 195 core-minutes and 28 minutes on 8 cores.
+     - The bench-cost table of the README, from the final CI run. The time of a run varied by
+       up to a factor of two between two CI runs on the same machine, so the margin to 120
+       minutes on 2 cores is small.

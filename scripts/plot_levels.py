@@ -33,7 +33,7 @@ def main(vectors, samples, picture):
     error.set_xlabel("active products")
     error.set_ylabel("from fit (LSB)")
     error.grid(alpha=0.3)
-    figure.suptitle(f"porcim transfer, schematic, tt: step {result['step_mv']:.2f} mV, {result['inl_lsb']:.3f} LSB from fit", fontsize=9)
+    figure.suptitle(f"porcim transfer at tt, schematic leaves and extracted array: step {result['step_mv']:.2f} mV, {result['inl_lsb']:.3f} LSB from fit", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture, dpi=100)
     return 0

@@ -26,35 +26,43 @@ seq (SystemVerilog): registers the inputs; test mode writes ones, steps the coun
 
 ## Results
 
-Figures are from the schematics with the kit's wire-load estimates. No block is drawn yet, so no
-figure is extracted, although several rows ask for it. The transfer at tt (levels bench,
-`signoff sim` at tt):
+The compute array is drawn (layout/porcim_carray.tcl), and every bench simulates it as its
+capacitance extraction. Every other leaf is simulated from its schematic with the kit's wire-load
+estimates, so the rows that ask for an extracted layout are met on schematic leaves with the
+extracted array, not on an extracted column. The transfer at tt (levels bench, C2):
 
 ![transfer at tt](doc/transfer_tt.png)
 
-| row | limit | figure | corner | netlist | run | status |
-|---|---|---|---|---|---|---|
-| levels | at most 0.25 LSB | 0.033 LSB | ss (tt 0.008) | schematic | C1 | met |
-| levels_mismatch | at most 0.5 LSB | 0.134 LSB, worst of 58; 2 samples gave no value | ss, 0 and 85 C | schematic | C1 | pending |
-| levels_mismatch_stretch | at most 0.35 LSB | 0.134 LSB, as above | ss, 0 and 85 C | schematic | C1 | 2 samples lost (stretch) |
-| levels_monotonic | 1 | 1 in 58 samples; 2 gave no value | ss, 0 and 85 C | schematic | C1 | pending |
-| dac_monotonic | 1 | 1 in every sample | ss, 0 and 85 C | schematic | C1 | met |
-| comparator_offset | reported, sigma | 6.85 mV at 0 C, 7.00 mV at 85 C | ss | schematic | C1 | reported (stretch) |
-| pedestal | at most 0.25 LSB | 0.230 LSB | sf (tt 0.130) | schematic | C1 | met |
-| hold_margin | at least 120 mV | 379 mV, worst of 150 | ff, 1.08 V, 85 C | schematic | C1 | met |
-| cycle | at most 20 ns | 19.69 ns at ss, 0 C; a wrong decision at fs, 85 C | every corner, 0 and 85 C | schematic | C1 | pending |
-| cycle_stretch | at most 10 ns | 12.74 ns at best (ff, 0 C) | every corner, 0 and 85 C | schematic | C1 | missed (stretch) |
-| energy | at most 2 pJ | 1.449 pJ | tt | schematic | C1 | met |
-| function_typ | 1 | 1, codes 9 to 59 | tt | schematic | C1 | met |
-| function | 1 | 1 at every corner, codes 7 to 58 (ss) up to 12 to 61 (ff) | every corner | schematic | C1 | met |
-| model | at most 0.15 LSB | none | | | | pending, not built |
-| logic_bench, logic_reset | 0 | none | | | | pending, not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | none | | | | pending, not built |
-| levels_history (project row) | at most 0.25 LSB | 0.019 LSB | ff | schematic | C1 | met |
+| row | limit | figure | corner | netlist | status |
+|---|---|---|---|---|---|
+| levels | at most 0.25 LSB | 0.011 LSB (tt 0.010) | fs | schematic leaves, extracted array | met |
+| carray_levels | at most 0.25 LSB | 0.016 LSB (tt 0.013) | ss | extracted array alone | met |
+| levels_mismatch | at most 0.5 LSB | 0.016 LSB, worst of 60 | ss, 85 C, sample 10 | schematic leaves, extracted array | met |
+| levels_mismatch_stretch | at most 0.35 LSB | 0.016 LSB, as above | ss, 85 C | schematic leaves, extracted array | met (stretch) |
+| levels_monotonic | 1 | 1 in all 60 samples | ss, 0 and 85 C | schematic leaves, extracted array | met |
+| dac_monotonic | 1 | 1 in all 60 samples | ss, 0 and 85 C | schematic | met |
+| comparator_offset | reported, sigma | 1.61 mV at 0 C, 1.81 mV at 85 C | ss | schematic leaves, extracted array | reported (stretch) |
+| pedestal | at most 0.25 LSB | 0.181 LSB (tt 0.100) | ss | schematic leaves, extracted array | met |
+| hold_margin | at least 120 mV | 388 mV, worst of 150 | ff, 1.08 V, 85 C | schematic | met |
+| cycle | at most 20 ns | 17.72 ns | ss, 0 C | schematic leaves, extracted array | met |
+| cycle_stretch | at most 10 ns | 11.79 ns at best | ff, 0 C | schematic leaves, extracted array | missed (stretch) |
+| energy | at most 2 pJ | 1.974 pJ | tt | schematic leaves, extracted array | met |
+| function_typ | 1 | 1 | tt | schematic leaves, extracted array | met |
+| function | 1 | 1 at every corner | every corner | schematic leaves, extracted array | met |
+| model | at most 0.15 LSB | none | | | pending, not built |
+| logic_bench, logic_reset | 0 | none | | | pending, not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | none | | | pending, not built |
+| comparator_offset_low (project) | at most 3 mV sigma | 1.85 mV | ss, 85 C | schematic leaves, extracted array | met |
+| comparator_offset_high (project) | at most 3 mV sigma | 1.46 mV | ss, 85 C | schematic leaves, extracted array | met |
+| range_margin (project) | at least 2 codes | 3.27 codes | ss | schematic leaves, extracted array | met |
+| range_margin_mismatch (project) | at least 2 codes | 3.17 codes, worst of 60 | ss, 0 C, sample 10 | schematic leaves, extracted array | met |
+| levels_history (project) | at most 0.25 LSB | 0.024 LSB | ff | schematic leaves, extracted array | met |
+| write_skew (project) | 1 | 1 | ff | schematic leaves, extracted array | met |
 
-C1 is the CI run of this landing's first commit (`.ci/run` on a clean clone with an empty HOME,
-`signoff run` on 8 cores, 2026-12-25). The phase bench and the transfer plot come from `signoff
-sim` runs on the same netlists.
+Every figure comes from C2, the CI run of commit 9cd8264 (`.ci/run` on a clean clone with an
+empty HOME, `signoff run` on both configurations on 8 cores, 2026-12-26). The cycle row is
+timed at 0 and 85 C at each corner. The crossings of the operating window (`make crossings`) and
+the ramp sweep are recorded in the column and gate driver notes.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. CI prints that list.
@@ -97,20 +105,24 @@ which `make` installs with pip where they are missing. The PDK is found under
 
 ## Bench cost
 
-Core-minutes of each bench in C1, from its run folders' file times.
+Core-minutes of each bench in C2, summed from the time spans of its run folders' files.
 
 | bench | runs | core-minutes | a run |
 |---|---|---|---|
-| levels | 65 | 216 | 3.3 |
-| function | 5 | 75 | 15 |
-| cycle | 10 | 56 | 5.6 |
-| comparator | 60 | 27 | 0.45 |
-| dac | 60 | 27 | 0.45 |
-| history | 1 | 10 | 10 |
-| energy | 1 | 3 | 2.7 |
-| pedestal | 5 | 2 | 0.35 |
-| hnm | 150 | 1 | 0.01 |
+| levels | 65 | 91.2 | 1.40 |
+| function | 5 | 43.6 | 8.7 |
+| comparator | 60 | 24.3 | 0.41 |
+| cycle | 10 | 13.6 | 1.36 |
+| dac | 60 | 10.8 | 0.18 |
+| history | 1 | 5.0 | 5.0 |
+| energy | 1 | 2.8 | 2.8 |
+| pedestal | 5 | 2.0 | 0.41 |
+| hnm | 150 | 1.0 | 0.01 |
+| write_skew | 1 | 0.5 | 0.53 |
+| carray | 5 | 0.4 | 0.09 |
 
-The whole run is about 420 core-minutes. C1 took 56 minutes of wall time on 8 cores, but on a
-2-core machine the run would take about three and a half hours, well over the 120 minutes that CI
-allows. This stands open as ci-time in the pending list.
+The whole run came to 195 core-minutes, and C2 took 28 minutes of wall time on 8 cores, so a
+2-core machine needs about 100 minutes. The margin to CI's 120 minutes is small. The CI run of
+the previous commit, whose benches differed only in their step caps, measured the function
+bench at 16.9 minutes a run and the comparator at 0.59 on the same machine, so the time of a run
+varied by up to a factor of two between two CI runs.

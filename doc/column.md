@@ -31,12 +31,12 @@ which lifts every level by about 37 mV at tt (schematic, levels bench). That cha
 level rises, because the channel's overdrive falls, so it shows as a gain error of a few percent
 and a small bow. It also keeps the first level well above tap 0.
 
-| figure (levels bench, tt, schematic) | value |
+| figure (levels bench, tt, schematic leaves and extracted array, CI run C2) | value |
 |---|---|
-| level step (LSB) | 22.09 mV |
-| level 0 | 37.5 mV |
-| level 16 | 390.8 mV |
-| largest distance from the fit | 0.008 LSB |
+| level step (LSB) | 23.26 mV |
+| level 0 | 32.8 mV |
+| level 16 | 404.9 mV |
+| largest distance from the fit | 0.010 LSB |
 
 ## Design failures
 

@@ -66,17 +66,20 @@ At the same RB the ramp is 18 to 27 % slower than on the first, unloaded bench, 
 
 ## Results
 
-Pedestal bench through signoff sim on the schematics, RB = 200 um, the project's bitcells and row drivers.
+Pedestal bench in CI run C2 (`signoff run`, commit 9cd8264), RB = 130 um, schematic leaves and
+the extracted array, with the string on vref_i and the phase generator's detector on CS.
 
 | corner | pedestal (LSB) | vref step (mV) | ground step (mV) | ramp (V/ns) | turn-off (ns) |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.130 | -19.2 | -23.3 | 1.13 | 1.42 |
-| ss, 1.08 V, 0 C | 0.229 | -10.7 | -17.9 | 0.82 | 1.77 |
-| ff, 1.32 V, 85 C | 0.203 | -32.0 | -25.6 | 1.25 | 1.22 |
-| sf, 1.08 V, 0 C | 0.230 | -12.9 | -20.1 | 0.93 | 1.56 |
-| fs, 1.08 V, 85 C | 0.107 | -17.5 | -20.8 | 0.85 | 1.64 |
+| tt, 1.2 V, 27 C | 0.100 | -17.2 | -20.0 | 0.99 | 1.29 |
+| ss, 1.08 V, 0 C | 0.181 | -9.6 | -14.7 | 0.65 | 2.17 |
+| ff, 1.32 V, 85 C | 0.064 | -26.8 | -25.0 | 1.19 | 1.10 |
+| sf, 1.08 V, 0 C | 0.175 | -11.5 | -16.4 | 0.73 | 1.67 |
+| fs, 1.08 V, 85 C | 0.114 | -15.3 | -18.5 | 0.75 | 1.55 |
 
-Every corner meets the 0.25 LSB limit, and none meets the 0.1 LSB target. The turn-off takes under 2 ns at every corner.
+Every corner meets the 0.25 LSB limit and the 0.2 LSB margin kept for the extraction of the
+other leaves, and only ff meets the 0.1 LSB target. The turn-off takes under 2.2 ns at every
+corner.
 
 ## Design failures
 
@@ -92,4 +95,6 @@ tests/faults/gdrv_mirror_length.patch draws the ramp mirror MR at the minimum le
 
 ## Not run
 
-The ground units step by 18 to 25 mV, which shifts every line level by about -13 mV. This offset was not checked against the two-code margin above tap 0. No mismatch, layout or extracted run was made, and the supply and temperature crossings beyond the five corners were not run. The bias current was not measured directly.
+No mismatch run of the pedestal was made, and the bias current was not measured directly. The
+gate driver is a schematic leaf, so the pedestal is not yet judged on an extracted column. The
+crossings of the operating window are recorded in the column note.
