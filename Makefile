@@ -7,7 +7,7 @@ GENERATED := benches/column_drive.spice benches/*.vec
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 TRANSFER := build/signoff/porcim.sim.levels/spec/levels/tt
 
-.PHONY: all build netlist layout generated packages test check signoff transfer ramp-sweep history crossings clean
+.PHONY: all build netlist layout generated packages test check signoff transfer ramp-sweep history crossings sweep datasheet clean
 
 all: transfer
 
@@ -62,6 +62,17 @@ ramp-sweep: build
 # every count after both ends of the range, at every corner (CI runs ff alone)
 history: build
 	for corner in tt ss ff sf fs; do signoff sim signoff/porcim.toml history --corner $$corner --samples 0; done
+
+# the full threshold sweep on the model, 64 codes against 17 counts at every corner
+sweep: packages build
+	python3 scripts/sweep.py -j $(shell nproc)
+
+# the datasheet's plots, from the last make signoff and fresh phase, ramp and model sweeps
+datasheet: packages build
+	signoff sim signoff/porcim.toml phase --corner tt --samples 0 --out build/phase
+	python3 scripts/ramp_sweep.py > build/ramp_sweep.md
+	python3 scripts/sweep.py -j $(shell nproc)
+	python3 scripts/datasheet_plots.py --signoff build/signoff/porcim --phase build/phase --ramp build/ramp_sweep.md --sweep build/sweep --out doc
 
 # the pedestal, phase and cycle benches at the crossings of the operating window
 crossings: build

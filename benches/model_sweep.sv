@@ -1,0 +1,43 @@
+`timescale 1ns / 1ps
+
+// the parameters come from the model bench's model_parameters.svh at one corner
+module model_sweep;
+  logic        clk = 1'b0;
+  logic [15:0] a = '0;
+  logic [15:0] wls = '0;
+  logic        wen = 1'b0;
+  logic        din = 1'b0;
+  logic [5:0]  th = '0;
+  logic        dout;
+
+  porcim_model #(
+`include "model_parameters.svh"
+  ) dut (
+      .CLK(clk), .A(a), .WLS(wls), .WEN(wen), .DIN(din), .TH(th), .DOUT(dout)
+  );
+
+  always #10 clk = ~clk;
+
+  initial begin
+    // every row written with ones
+    @(negedge clk);
+    wls = '1;
+    wen = 1'b1;
+    din = 1'b1;
+    @(negedge clk);
+    wls = '0;
+    wen = 1'b0;
+
+    // the decision is read at the next rise, as the sequencer reads it
+    for (int count = 0; count <= 16; count++)
+      for (int code = 0; code < 64; code++) begin
+        a = 16'((32'd1 << count) - 1);
+        th = 6'(code);
+        @(posedge clk);
+        @(posedge clk);
+        $display("sweep %0d %0d %0d", count, code, dout);
+        @(negedge clk);
+      end
+    $finish(0);
+  end
+endmodule
