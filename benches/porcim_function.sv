@@ -12,7 +12,9 @@ module porcim_function (
 );
 
   localparam logic [15:0] PATTERN = 16'b1011_0010_1110_0101;
-  localparam int RESET_CYCLES = 3;
+  // the sequencer's reset synchroniser adds two rises, so the test's write still falls on the
+  // rise at 120 ns, where the deck takes its phase edges
+  localparam int RESET_CYCLES = 1;
   localparam int TEST_CYCLES = 110;
 
   logic        CLK, DOUT;

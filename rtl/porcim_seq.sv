@@ -24,6 +24,8 @@ module porcim_seq (
   typedef enum logic [1:0] {FUNCTIONAL, WRITE, SEARCH, FINISHED} state_t;
 
   state_t      state;
+  logic [1:0]  reset_sync;
+  logic        reset_n;
   logic [1:0]  test_sync;
   logic [3:0]  count;
   logic [2:0]  step;
@@ -31,14 +33,60 @@ module porcim_seq (
   logic [5:0]  codes [16];
   logic        ordered;
 
-  // tester pin, asynchronous to CLK
+  // reset asserts at once and releases on the second CLK rise, so that no register
+  // leaves reset close to a clock edge
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) test_sync <= 2'b00;
-    else        test_sync <= {test_sync[0], TEST};
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // tester pin, asynchronous to CLK
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) test_sync <= 2'b00;
+    else          test_sync <= {test_sync[0], TEST};
 
   wire test_on = test_sync[1];
   wire [5:0] trial_bit = 6'd1 << step;
-  wire [5:0] kept = DOUT ? TH : code;
+
+  // DOUT arrives late in the cycle, so TH and code are found for a low decision first and
+  // DOUT only adds the trial bit at the end; TH is always code | trial_bit in the search
+  (* keep *) logic [5:0] th_low, code_low, decided;
+
+  always_comb begin
+    th_low   = TH;
+    code_low = code;
+    decided  = '0;
+    if (!test_on)
+      th_low = TH_IN;
+    else
+      case (state)
+        FUNCTIONAL: th_low = '0;
+        WRITE: begin
+          th_low   = 6'd32;
+          code_low = '0;
+        end
+        SEARCH:
+          if (step != 3'd0) begin
+            th_low  = code | (trial_bit >> 1);
+            decided = trial_bit;
+          end else if (count != 4'd15) begin
+            th_low   = 6'd32;
+            code_low = '0;
+          end else
+            th_low = '0;
+        default: ;
+      endcase
+  end
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      TH   <= '0;
+      code <= '0;
+    end else begin
+      TH   <= th_low | (DOUT ? decided : 6'd0);
+      code <= code_low | (DOUT ? decided : 6'd0);
+    end
 
   // a transition at code 0 or 63 counts as not found
   always_comb begin
@@ -49,17 +97,15 @@ module porcim_seq (
 
   assign TCODE = codes[TSEL];
 
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
       state <= FUNCTIONAL;
       count <= '0;
       step  <= '0;
-      code  <= '0;
       A     <= '0;
       WLS   <= '0;
       WEN   <= 1'b0;
       DIN   <= 1'b0;
-      TH    <= '0;
       PASS  <= 1'b0;
       DONE  <= 1'b0;
       for (int n = 0; n < 16; n++) codes[n] <= '0;
@@ -71,7 +117,6 @@ module porcim_seq (
       WLS   <= WLS_IN;
       WEN   <= WEN_IN;
       DIN   <= DIN_IN;
-      TH    <= TH_IN;
     end else begin
       case (state)
 
@@ -82,7 +127,6 @@ module porcim_seq (
           WLS   <= '1;
           WEN   <= 1'b1;
           DIN   <= 1'b1;
-          TH    <= '0;
           PASS  <= 1'b0;
           DONE  <= 1'b0;
         end
@@ -95,29 +139,22 @@ module porcim_seq (
           DIN   <= 1'b0;
           count <= '0;
           step  <= 3'd5;
-          code  <= '0;
           A     <= 16'h0001;
-          TH    <= 6'd32;
         end
 
         // TH was set a cycle ago, DOUT is that cycle's decision
         SEARCH: begin
-          if (step != 3'd0) begin
-            code <= kept;
+          if (step != 3'd0)
             step <= step - 3'd1;
-            TH   <= kept | (trial_bit >> 1);
-          end else begin
-            codes[count] <= kept;
+          else begin
+            codes[count] <= {code[5:1], DOUT};
             if (count == 4'd15) begin
               state <= FINISHED;
               A     <= '0;
-              TH    <= '0;
             end else begin
               count <= count + 4'd1;
               step  <= 3'd5;
-              code  <= '0;
               A     <= {A[14:0], 1'b1};
-              TH    <= 6'd32;
             end
           end
         end

@@ -1,0 +1,67 @@
+`timescale 1ns / 1ps
+
+// behavioural column around the function testbench's wrapper, timed as the deck runs it
+module function_column;
+
+  localparam real STOP_NS = 2900.0;
+
+  logic        clock = 1'b0;
+  logic        decision;
+  logic [31:0] rows;
+  logic [7:0]  shared;
+  logic [15:0] weights;
+  logic [15:0] activations, selects;
+  logic [5:0]  threshold;
+  logic        write_enable, write_data;
+  real         first_write_ns = -1.0;
+
+  porcim_function wrapper (.sense({decision, clock}), .rows, .shared);
+
+  for (genvar row = 0; row < 16; row++) begin : pins
+    assign activations[row] = rows[31 - row];
+    assign selects[row] = rows[15 - row];
+  end
+  assign write_enable = shared[7];
+  assign write_data = shared[6];
+  for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : codes
+    assign threshold[bit_index] = shared[5 - bit_index];
+  end
+
+  // the deck's clock rises at 0 ns
+  initial begin
+    #0.05 clock = 1'b1;
+    forever #10 clock = ~clock;
+  end
+
+  // unwritten cells are unknown, and the decision follows at 15 ns
+  initial begin
+    weights = 'x;
+    decision = 1'b0;
+  end
+
+  always @(posedge clock) begin
+    #1;
+    if (write_enable === 1'b1) begin
+      if (first_write_ns < 0) first_write_ns = $realtime - 1.0;
+      for (int row = 0; row < 16; row++)
+        if (selects[row]) weights[row] = write_data;
+    end
+    #14 decision = above(activations & weights, threshold);
+  end
+
+  // levels 4.8 codes plus 2.83 codes a count, taps at the code plus one half
+  function automatic logic above(input logic [15:0] products, input logic [5:0] code);
+    logic [4:0] count;
+    count = '0;
+    for (int row = 0; row < 16; row++) count += products[row];
+    if ((^{count, code}) === 1'bx) above = 1'bx;
+    else above = 480 + 283 * int'(count) > 100 * int'(code) + 50;
+  endfunction
+
+  initial begin
+    #(STOP_NS);
+    $display("first_write_ns = %0.2f", first_write_ns);
+    $finish;
+  end
+
+endmodule

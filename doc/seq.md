@@ -1,8 +1,8 @@
 # Sequencer
 
 `rtl/porcim_seq.sv` registers the column's inputs and, in test mode, finds the sixteen
-transitions of the column by itself. Every register is reset by RST_N (asynchronous, active
-low) and clocked on the CLK rise. The column decides within the cycle in which its inputs are
+transitions of the column by itself. Every register is clocked on the CLK rise and cleared by
+a synchronised copy of RST_N. The column decides within the cycle in which its inputs are
 given, so a decision is read at the next CLK rise.
 
 ## Ports
@@ -10,7 +10,7 @@ given, so a decision is read at the next CLK rise.
 | port | direction | width | function |
 |---|---|---|---|
 | CLK | in | 1 | the column clock, 50 MHz |
-| RST_N | in | 1 | asynchronous reset, active low |
+| RST_N | in | 1 | reset, active low, asserted asynchronously and released through two registers |
 | TEST | in | 1 | test mode while high (tester pin, synchronised by two registers) |
 | A_IN, WLS_IN | in | 16 each | activations and row selects in functional mode |
 | WEN_IN, DIN_IN | in | 1 each | write enable and write data in functional mode |
@@ -21,6 +21,23 @@ given, so a decision is read at the next CLK rise.
 | TCODE | out | 6 | transition code c_n for n = TSEL + 1 |
 | PASS | out | 1 | all sixteen transitions found in order |
 | DONE | out | 1 | the test mode has finished |
+
+## Reset
+
+RST_N clears the two registers of the reset synchroniser at once, and their output clears every
+other register of the sequencer, TEST's synchroniser included. All outputs therefore fall
+through the reset tree alone, with no CLK edge needed. When RST_N rises, a one is
+shifted through the synchroniser, so the registers leave reset just after the second CLK rise
+and never close to an edge. Inputs are first registered at the third rise, and a test started
+with TEST already high writes the rows after the fifth rise.
+
+| register | bits | reset by |
+|---|---|---|
+| reset_sync | 2 | RST_N |
+| test_sync | 2 | reset_sync[1] |
+| state, count, step, code | 2, 4, 3, 6 | reset_sync[1] |
+| A, WLS, WEN, DIN, TH, PASS, DONE | 42 | reset_sync[1] |
+| codes | 16 x 6 | reset_sync[1] |
 
 ## Functional mode
 
@@ -35,18 +52,95 @@ A TEST rise starts the sequence below, one step a cycle.
    activation).
 2. For n = 1 to 16, activations A0 to A(n-1) are driven and TH is searched by successive
    approximation, most significant bit first. A trial bit is kept when DOUT is high. After six
-   decisions the code is stored as c_n.
+   decisions the code is stored as c_n. DOUT only sets the trial bit of the search register
+   and bit 0 of c_n, because TH always equals the kept code with the trial bit set. This keeps
+   the late decision off the wide multiplexers of the code store.
 3. PASS is set when 0 < c_1 < c_2 < ... < c_16 < 63, and DONE is set. A transition at code 0 or
    63 is taken as not found, so it clears PASS.
 
 The whole test takes 2 synchronising cycles, one write cycle, 96 search cycles and one cycle to
 set PASS and DONE. A TEST fall or a reset at any point returns the sequencer to functional mode
-with PASS and DONE low, and the codes are kept until the next test.
+with PASS and DONE low. A TEST fall keeps the codes until the next test, and a reset clears them.
 
 ## Verification
 
 The function testbench (`benches/function.sp`) co-simulates the sequencer in Verilator through
 ngspice's d_cosim (vlnggen) with the whole transistor column. Icarus (ivlng) stopped advancing
 there once the sequencer's outputs changed (see the column note), so Verilator stands in.
-The self-checking logic bench around the model, the reset test and the OpenROAD flow are not
-built yet and stand in `signoff/pending`.
+The wrapper (`benches/porcim_function.sv`) holds RST_N low until its first counted CLK rise
+(RESET_CYCLES = 1, 3 before the synchroniser), so the test mode's write still falls on the CLK
+rise at 120 ns, where the deck measures the phase edges. `tests/test_function_wrapper.py` runs
+the wrapper in Icarus around a behavioural column, which reads the cells as unknown until they
+are written and decides 15 ns after each rise. It ends with ok = 1 within the deck's 2.9 us,
+and the wrapper's outputs at every CLK rise equal those of the previous sequencer and wrapper.
+The transistor function bench was not rerun with this sequencer.
+
+### Reset test
+
+The reset testbench (`benches/porcim_reset.sv`, run by `scripts/seqreset.py` in Icarus) starts
+with RST_N and every other input unknown, lowers RST_N, and releases it 3.7 ns after the third
+CLK rise. From the release on it drives the inputs and records every output bit that is unknown
+(X or Z) at a CLK rise. The functional run drives random inputs for 70 cycles and asserts RST_N
+once more between two rises, where every output must read 0 within 1 ns. The test run raises
+TEST at the release, takes DOUT from a behavioural column whose cells are unknown until
+written, waits for DONE, reads all sixteen codes through TSEL and returns to functional mode.
+Its DONE and PASS must be high. The figure `seqreset.unknown_outputs` is the number of unknown
+output bits, summed over both runs, and a failed compile, a missing line or an unfinished run
+prints no figure.
+
+### Layout flow
+
+`scripts/seqflow.sh` runs the stock OpenROAD flow (ORFS) on the sequencer with
+`flow/config.mk` and `flow/constraint.sdc`, in the run folder, on two cores. It times the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a 5 % derate early and
+late on cells and nets and a hold margin of 0.05 ns. Once the clock tree is built, the SDC is
+read again and timing is repaired with propagated clocks. `flow/report.tcl` then reads the
+routed block and its extracted parasitics and prints the worst setup and hold slack of each
+corner and the antenna count. `scripts/seqflow.py` adds the detailed router's DRC markers, the
+antenna nets and the KLayout DRC markers into `seqflow.violations`, and takes the worse of
+setup and hold at each corner as `seqflow.slack_slow_ns` and `seqflow.slack_fast_ns`. The
+flow's LVS is not run. The whole bench takes about 2.6 minutes on two cores (run final).
+
+Port budgets count from the mean clock arrival at the registers (signoff's `at_mean_arrival`),
+so the column's CLK is taken at the tree's mean latency.
+
+| ports | constraint |
+|---|---|
+| A, WLS, WEN, DIN, TH | valid from 0 to 0.5 ns after the CLK rise (output delay 19.5 ns, hold 0) |
+| TCODE, PASS, DONE | output delay 5 ns, hold 0 |
+| A_IN, WLS_IN, WEN_IN, DIN_IN, TH_IN | input delay 0 to 10 ns, launched at the previous rise |
+| TSEL | input delay 0 to 5 ns |
+| DOUT | input delay 11.0 to 19.5 ns |
+| RST_N, TEST | false paths into their synchronisers |
+| all inputs, all outputs | driven by sg13g2_buf_4, 10 fF load |
+
+DOUT's window comes from the column. It crosses at most 19.5 ns after CLK (cycle bench at ss,
+0 C, 19.69 ns less the register's 0.22 ns setup) and holds its decision until the next CMPCLK
+rise, at least 11.7 ns after CLK.
+
+### Results
+
+Run final is `signoff sim signoff/porcim.toml seqreset seqflow` on this sequencer. The flow's
+figures come from the routed and extracted layout. The block holds 1,069 cells on 0.063 mm2 of
+die at 41 % utilisation, with 18,746 um2 of cells besides fill.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| logic_reset | at most 0 | 0 unknown output bits | met |
+| flow_violations | at most 0 | 11 (0 routing, 0 antenna, 11 KLayout) | pending |
+| flow_slack_slow | at least 0 ns | -0.318 ns (setup -0.318, hold 0.241) | pending |
+| flow_slack_fast | at least 0 ns | 0.098 ns (setup 0.157, hold 0.098) | met |
+
+Every KLayout marker is a whole-layout density or fill coverage rule (Activ, GatPoly and
+Metal1 to Metal5). These rules are set for the whole chip. The flow's fill was added and left
+Metal1 unfilled, and nothing more was tried on the block.
+
+The slow corner misses on DOUT. Taken 19.5 ns after CLK, DOUT reaches bit 0 of the code store
+through the input buffer, two buffers and a multiplexer in 0.57 ns, where 0.26 ns is left
+before the register's setup. An input buffer and a bare register would still need about 0.3 ns,
+so the slow corner can only close with an earlier decision from the column. The one other miss
+is the column input TH[4], which settles 0.51 ns after the mean clock arrival at the slow
+corner (-0.01 ns). Every path meets at the fast corner. Before TH and code took DOUT as a last
+OR term, the same flow gave -0.869 ns at the slow corner and -0.043 ns at the fast one (run
+flow2, without fill). The flow's LVS was not run, and the transistor function bench was not
+rerun with the synchroniser.
