@@ -22,6 +22,7 @@ module porcim_model #(
     parameter real QSH2 = 2.4e-15,        // its curvature (C/V2)
     parameter real VCL0 = -12.6e-3,       // line after the reset switch opens (V)
     parameter real OFFSET = -2.0e-3,      // comparator trip point, line minus threshold (V)
+    parameter real INPUT_NS = 1.0,        // CLK rise to the column taking its inputs (ns)
     parameter real DECISION_NS = 15.0     // CLK rise to DOUT (ns)
 ) (
     input  logic        CLK,
@@ -118,7 +119,10 @@ module porcim_model #(
       if (written[row] && A[row]) count++;
   end
 
+  // the sequencer's registers change the inputs at the rise itself, and the column's phases
+  // take them only after it
   always @(posedge CLK) begin
+    #(INPUT_NS);
     weight <= written;
     line <= level(count) + level_shift[count];
     threshold <= tap(TH);
@@ -126,6 +130,6 @@ module porcim_model #(
 
   // comparator note, trip point OFFSET. A cycle that repeats the line and threshold leaves DOUT as it was.
   always @(line or threshold)
-    DOUT <= #(DECISION_NS) (line - threshold > OFFSET);
+    DOUT <= #(DECISION_NS - INPUT_NS) (line - threshold > OFFSET);
 
 endmodule

@@ -49,9 +49,12 @@ extracted array, not on an extracted column. The transfer at tt (levels bench, C
 | energy | at most 2 pJ | 1.974 pJ | tt | schematic leaves, extracted array | met |
 | function_typ | 1 | 1 | tt | schematic leaves, extracted array | met |
 | function | 1 | 1 at every corner | every corner | schematic leaves, extracted array | met |
-| model | at most 0.15 LSB | none | | | pending, not built |
-| logic_bench, logic_reset | 0 | none | | | pending, not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | none | | | pending, not built |
+| model | at most 0.15 LSB | 0.093 LSB (tt 0.074) | fs | model against schematic leaves, extracted array | met |
+| logic_bench | 0 | 0 failures | tt | RTL with the model, Icarus | met |
+| logic_reset | 0 | 0 unknown output bits | tt | RTL, Icarus | met |
+| flow_violations | 0 | 11, each a whole-layout density rule | slow, fast | routed sequencer | pending |
+| flow_slack_slow | at least 0 ns | 0.042 ns | slow | routed sequencer | met |
+| flow_slack_fast | at least 0 ns | 0.104 ns | fast | routed sequencer | met |
 | comparator_offset_low (project) | at most 3 mV sigma | 1.85 mV | ss, 85 C | schematic leaves, extracted array | met |
 | comparator_offset_high (project) | at most 3 mV sigma | 1.46 mV | ss, 85 C | schematic leaves, extracted array | met |
 | range_margin (project) | at least 2 codes | 3.27 codes | ss | schematic leaves, extracted array | met |
@@ -65,7 +68,8 @@ timed at 0 and 85 C at each corner. The crossings of the operating window (`make
 the ramp sweep are recorded in the column and gate driver notes.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
-reason. CI prints that list.
+reason. CI prints that list. The datasheet (`doc/datasheet.md`) gives every row with its minimum,
+typical and maximum over the corners, and the main curves.
 
 ## Tools
 
@@ -74,8 +78,10 @@ limits. Its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNO
 that everything that failed is on the pending list). It also needs ngspice 45 with the kit's
 OSDI models, xschem, Magic (the array's layout script and extraction), KLayout with its Python
 module as `$PYTHON_EXE` (the kit's DRC and LVS, the layout rule script and the layout picture),
-Verilator 5 (for d_cosim through ngspice's vlnggen), and Python 3 with pytest and matplotlib,
-which `make` installs with pip where they are missing. The PDK is found under
+Verilator 5 (for d_cosim through ngspice's vlnggen), Icarus Verilog (the model, the sequencer's
+benches and reset test), the OpenROAD flow scripts at `$FLOW_HOME` with OpenROAD and Yosys (the
+sequencer's layout flow), and Python 3 with pytest and matplotlib, which `make` installs with pip
+where they are missing. The PDK is found under
 `$PDK_ROOT/ihp-sg13g2`.
 
 | command | what it does |
@@ -86,6 +92,8 @@ which `make` installs with pip where they are missing. The PDK is found under
 | `make ramp-sweep` | the gate driver's bias resistor swept at ss and ff (pedestal against ramp rate) |
 | `make history` | the history bench at every corner (CI runs ff alone) |
 | `make crossings` | the pedestal, phase and cycle benches at the crossings of the operating window |
+| `make sweep` | the model bench at every corner, then the full threshold sweep (64 codes against 17 counts) on the model |
+| `make datasheet` | the datasheet's plots, from the last `make signoff` and fresh phase, ramp and model sweeps |
 | `make doc/carray_layout.png` | the layout picture of the array note |
 | `.ci/run` | installs what CI uses, prints `signoff/pending`, runs `make check` and prints its wall time |
 
@@ -97,11 +105,13 @@ which `make` installs with pip where they are missing. The PDK is found under
 | `netlist/` | the compute array and the column, SPICE written by hand above the leaves |
 | `layout/` | the compute array's Magic script and its picture script |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice testbenches, the stimulus typed out by `benches/vectors.py`, and the d_cosim wrapper of the function testbench |
+| `model/` | the column's real-number SystemVerilog model |
+| `flow/` | the sequencer's ORFS configuration, constraints, hooks and timing report |
+| `benches/` | ngspice testbenches, the stimulus typed out by `benches/vectors.py`, the d_cosim wrapper of the function testbench, and the model's and sequencer's SystemVerilog testbenches |
 | `scripts/` | measurement, sweep and plotting code, tested under `tests/` |
 | `tests/` | the tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the two configurations, the locked limits (copies) and the pending list |
-| `doc/` | block notes, the design review and the design failures |
+| `doc/` | the datasheet, block notes, the design review and the design failures |
 
 ## Bench cost
 

@@ -6,7 +6,8 @@
 sixteen weights, and on every CLK rise it writes the rows selected by WLS while WEN is high, counts
 the rows whose weight and activation are both 1, sets the line to the level of that count and the
 threshold to the tap of TH, and drives the decision onto DOUT DECISION_NS after the rise (15 ns by
-default, inside the 20 ns period). A row written in a cycle already counts in that cycle, as in the
+default, inside the 20 ns period). It takes its inputs INPUT_NS (1 ns) after the rise, so that
+it can share CLK with the sequencer, whose registers change the inputs at the rise itself. A row written in a cycle already counts in that cycle, as in the
 column. The weights start at 0 and DOUT starts low. The timescale is 1 ns / 1 ps, and the file compiles
 in Icarus (`iverilog -g2012`) and passes `verilator --lint-only -Wall --timing`.
 
@@ -76,6 +77,7 @@ again at its corner.
 | VCL0 | line after the reset switch opens, before SH rises | sequence | -12.64 mV |
 | DROP_GND, DROP_REF | a weight-1 row (bitcell and row driver) at the cut-off of its unit under a straight ramp at RAMP_GND or RAMP_REF | row | -2.70 mV, -5.21 mV |
 | OFFSET | comparator trip point, line minus threshold (comparator note, not measured by the bench) | | -2 mV |
+| INPUT_NS | CLK rise to the column taking its inputs, after the sequencer's registers have moved | | 1 ns |
 | DECISION_NS | CLK rise to DOUT | | 15 ns |
 
 ## Verification

@@ -75,6 +75,41 @@ are written and decides 15 ns after each rise. It ends with ok = 1 within the de
 and the wrapper's outputs at every CLK rise equal those of the previous sequencer and wrapper.
 The transistor function bench was not rerun with this sequencer.
 
+### Logic bench
+
+The logic bench (seqbench, `benches/seqbench.sv` run by `scripts/seqbench.py`) simulates the
+sequencer with the real-number column model (`model/porcim_model.sv`) in Icarus, with CLK at
+50 MHz and the model's typical parameters. The script compiles with `iverilog -g2012`, runs
+`vvp`, and prints `failures = N` for the logic_bench row. A missing simulator or source, a
+compile error, a non-zero exit or a log without exactly one summary line fails the bench. Every
+failed check is printed with its time. The testbench changes its inputs and reads the outputs
+at the CLK fall, and the model takes the sequencer's registered outputs 1 ns after the rise, as
+the column's phases do.
+
+The expected transition codes are found without the sequencer's search. All rows are written
+with ones through functional mode, the model's `line` is read for every count, and c_n is the
+highest code whose tap (code / 64 of vref_i, the model's own tap) lies below level n less the
+comparator offset, found by comparing every code from 1 to 63. Faults are planted through the
+model's `level_shift`, and the testbench checks that each planted shift gives the codes it aims
+at.
+
+| phase | checked |
+|---|---|
+| reset | every output low while RST_N is low, functional mode from the third rise after the release |
+| functional mode | 64 cycles of random inputs appear on A, WLS, WEN, DIN and TH one CLK rise later, PASS and DONE low |
+| nominal test | one write cycle (WLS all high, WEN and DIN high, A low), 96 search cycles, PASS low until DONE, then PASS and DONE high and TCODE equal to c_n for TSEL 0 to 15, with the functional inputs ignored |
+| level out of order | level 1, 8 or 15 raised two taps above the next level: TCODE equal to c_n, PASS low, DONE high |
+| level below tap 1 | c_1 = 0, PASS low, DONE high |
+| level above tap 63 | c_16 = 63, PASS low, DONE high |
+| TEST fall after DONE | functional mode from the third CLK rise after the fall, PASS and DONE low, codes kept |
+| TEST fall mid-search | functional mode from the third CLK rise after the fall, PASS and DONE low |
+| reset mid-search | outputs cleared at once, functional mode after the synchroniser, then a whole test that passes |
+
+The bench gave 0 failures, and 102 with the planted fault `tests/faults/seq_last_bit.patch`
+(each code stored without the search's last decision) applied to a copy (runs of
+`scripts/seqbench.py` on this sequencer). With the model's typical parameters the codes c_1 to
+c_16 are 8, 11, 14, 18, 21, 24, 28, 31, 34, 37, 41, 44, 47, 50, 54 and 57.
+
 ### Reset test
 
 The reset testbench (`benches/porcim_reset.sv`, run by `scripts/seqreset.py` in Icarus) starts
@@ -110,17 +145,18 @@ so the column's CLK is taken at the tree's mean latency.
 | TCODE, PASS, DONE | output delay 5 ns, hold 0 |
 | A_IN, WLS_IN, WEN_IN, DIN_IN, TH_IN | input delay 0 to 10 ns, launched at the previous rise |
 | TSEL | input delay 0 to 5 ns |
-| DOUT | input delay 11.0 to 19.5 ns |
+| DOUT | input delay 11.0 to 18.0 ns |
 | RST_N, TEST | false paths into their synchronisers |
 | all inputs, all outputs | driven by sg13g2_buf_4, 10 fF load |
 
-DOUT's window comes from the column. It crosses at most 19.5 ns after CLK (cycle bench at ss,
-0 C, 19.69 ns less the register's 0.22 ns setup) and holds its decision until the next CMPCLK
-rise, at least 11.7 ns after CLK.
+DOUT's window comes from the column. It crosses 17.5 ns after CLK at ss, 0 C on the schematic
+(cycle bench in CI run C2, 17.72 ns less the register's 0.22 ns setup), and the budget of 18 ns
+leaves 0.5 ns for the column's wiring, which is not extracted yet. DOUT holds its decision until
+the next CMPCLK rise, at least 11.7 ns after CLK.
 
 ### Results
 
-Run final is `signoff sim signoff/porcim.toml seqreset seqflow` on this sequencer. The flow's
+Run f1 is `signoff sim signoff/porcim.toml seqreset seqflow` on this sequencer. The flow's
 figures come from the routed and extracted layout. The block holds 1,069 cells on 0.063 mm2 of
 die at 41 % utilisation, with 18,746 um2 of cells besides fill.
 
@@ -128,19 +164,15 @@ die at 41 % utilisation, with 18,746 um2 of cells besides fill.
 |---|---|---|---|
 | logic_reset | at most 0 | 0 unknown output bits | met |
 | flow_violations | at most 0 | 11 (0 routing, 0 antenna, 11 KLayout) | pending |
-| flow_slack_slow | at least 0 ns | -0.318 ns (setup -0.318, hold 0.241) | pending |
-| flow_slack_fast | at least 0 ns | 0.098 ns (setup 0.157, hold 0.098) | met |
+| flow_slack_slow | at least 0 ns | 0.042 ns (setup 0.042, hold 0.246) | met |
+| flow_slack_fast | at least 0 ns | 0.104 ns (setup 0.309, hold 0.104) | met |
 
 Every KLayout marker is a whole-layout density or fill coverage rule (Activ, GatPoly and
 Metal1 to Metal5). These rules are set for the whole chip. The flow's fill was added and left
-Metal1 unfilled, and nothing more was tried on the block.
+Metal1 unfilled.
 
-The slow corner misses on DOUT. Taken 19.5 ns after CLK, DOUT reaches bit 0 of the code store
-through the input buffer, two buffers and a multiplexer in 0.57 ns, where 0.26 ns is left
-before the register's setup. An input buffer and a bare register would still need about 0.3 ns,
-so the slow corner can only close with an earlier decision from the column. The one other miss
-is the column input TH[4], which settles 0.51 ns after the mean clock arrival at the slow
-corner (-0.01 ns). Every path meets at the fast corner. Before TH and code took DOUT as a last
-OR term, the same flow gave -0.869 ns at the slow corner and -0.043 ns at the fast one (run
-flow2, without fill). The flow's LVS was not run, and the transistor function bench was not
-rerun with the synchroniser.
+The slow corner's worst path is a column input (WLS), which must settle within 0.5 ns of the CLK
+rise. With DOUT's budget first taken as 19.5 ns, the path from DOUT into bit 0 of the code store
+missed at the slow corner by 0.318 ns, and before TH and code took DOUT as a last OR term the
+flow gave -0.869 ns at the slow corner and -0.043 ns at the fast one (runs final and flow2). The
+flow's LVS was not run, and the transistor function bench was not rerun with the synchroniser.
