@@ -22,9 +22,9 @@ RAMP_WINDOW = 0.2
 SPICE_MINUTES = 10
 LEVELS_MINUTES = 20
 
-# MC as the array draws it, and the column's line trim
+# MC as the array draws it
 MC = "sg13_lv_nmos w=0.3u l=0.5u ad=0.102p pd=1.28u as=0.102p ps=1.28u"
-TRIM = "cap_cmim w=3.65u l=3.65u"
+COLUMN = ROOT / "netlist" / "porcim_column.spice"
 
 # the levels deck's own code, 32, on the comparator's other input
 THRESHOLD_CODE = 32
@@ -217,6 +217,14 @@ def head(title):
     return [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", ""]
 
 
+def column_trim(netlist):
+    """The device of the column's line trim, as netlist/porcim_column.spice places it."""
+    found = re.findall(r"^xtrim\s+CL\s+VSS\s+(\S.*?)\s*$", netlist, re.M | re.I)
+    if len(found) != 1:
+        raise ModelError(f"the column netlist holds {len(found)} line trims")
+    return found[0]
+
+
 def tapped_array(netlist):
     """porcim_carray as the netlist holds it, renamed porcim_carray_taps with its top plates t0 to t15 as ports."""
     joined = re.sub(r"\n\+", " ", netlist)
@@ -280,7 +288,7 @@ def device_text(vref_i, vdd):
     return "\n".join(lines) + "\n"
 
 
-def capacitance_text(array, vref_i, vdd):
+def capacitance_text(array, vref_i, vdd, trim):
     """Three copies of the line at each DC level: the top plates driven, the line driven and CS driven, AC."""
     lines = head("porcim model: capacitances of the extracted line")
     lines += [array, "vdd vdd 0 {vdd}", "vlow low 0 0", f"vthreshold vth 0 {THRESHOLD_CODE / TAPS * vref_i:.6f}"]
@@ -294,7 +302,7 @@ def capacitance_text(array, vref_i, vdd):
                 f"vc_{name} c_{name} 0 dc {volts:.4f}" + (" ac 1" if copy == "line" else ""),
                 f"vg_{name} g_{name} 0 dc 0" + (" ac 1" if copy == "gate" else ""),
                 array_line(f"xarray_{name}", "low", f"c_{name}", (f"g_{name}", "low", "low"), f"t_{name}"),
-                f"xtrim_{name} c_{name} 0 {TRIM}",
+                f"xtrim_{name} c_{name} 0 {trim}",
                 f"xcmp_{name} c_{name} vth low out_{name} vdd 0 porcim_cmp",
             ]
         control += [
@@ -326,7 +334,7 @@ def share_text(array, vdd):
     return "\n".join(lines) + "\n"
 
 
-def sequence_text(vref_i):
+def sequence_text(vref_i, trim):
     """The phase generator, the gate driver, the extracted array, trim and comparator; the rows held by ideal
     sources at vref_i in the second cycle and at ground in the third."""
     lines = head("porcim model: the CS ramp and the line reset in the column's own sequence")
@@ -340,7 +348,7 @@ def sequence_text(vref_i):
         "xphase clk low cs csf wlp rstl sh cmpclk vdd 0 porcim_phase",
         "xgate csf cs vdd 0 porcim_gdrv",
         "xarray " + " ".join(["rows"] * UNITS) + " cl cs sh rstl 0 porcim_carray",
-        f"xtrim cl 0 {TRIM}",
+        f"xtrim cl 0 {trim}",
         "xcmp cl vth cmpclk dout vdd 0 porcim_cmp",
         "xwire_wlp wlp 0 cparasitic c=22f",
         ".nodeset v(xphase.run)=0 v(xphase.run_b)={vdd} v(xphase.line)={vdd} v(xphase.line_end)={vdd}",
@@ -432,8 +440,9 @@ def measure(folder, vdd):
         raise ModelError("MC shows no channel capacitance")
 
     array = tapped_array(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    trim = column_trim(COLUMN.read_text())
     names = [f"{kind}_{index}" for index in range(len(LINE_POINTS)) for kind in ("plates", "cross", "line", "overlap")]
-    capacitance = printed(simulate(folder, "capacitance", capacitance_text(array, vref_i, vdd)), names)
+    capacitance = printed(simulate(folder, "capacitance", capacitance_text(array, vref_i, vdd, trim)), names)
     units, line, overlap = [], [], []
     for index, volts in enumerate(LINE_POINTS):
         cross = capacitance[f"cross_{index}"]
@@ -454,7 +463,7 @@ def measure(folder, vdd):
         points.append((volts, share[f"share_{index}"] - share[f"leak_{index}"] * 3.5 / 0.8))
     found["QSH0"], found["QSH1"], found["QSH2"] = quadratic(points)
 
-    simulate(folder, "sequence", sequence_text(vref_i))
+    simulate(folder, "sequence", sequence_text(vref_i, trim))
     rows = read_columns(folder / "sequence.txt", 5)
     at_reference = share_sequence(rows, vdd, 20e-9, vref_i + found["VT_REF"])
     at_ground = share_sequence(rows, vdd, 40e-9, found["VT_GND"])

@@ -283,3 +283,13 @@ def test_bench_without_its_corner_fails(tmp_path):
                           cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "err_lsb" not in done.stdout
+
+
+def test_column_trim_known_and_missing():
+    text = "xarray D0 CL CS SH RSTL VSS porcim_carray\nxtrim CL VSS cap_cmim w=3.65u l=3.65u\nxcmp CL VTH porcim_cmp\n"
+    assert model.column_trim(text) == "cap_cmim w=3.65u l=3.65u"
+    assert model.column_trim((ROOT / "netlist" / "porcim_column.spice").read_text()).startswith("cap_cmim")
+    with pytest.raises(model.ModelError, match="0 line trims"):
+        model.column_trim(text.replace("xtrim", "xtrimmed"))
+    with pytest.raises(model.ModelError, match="2 line trims"):
+        model.column_trim(text + "xtrim CL VSS cap_cmim w=1u l=1u\n")
