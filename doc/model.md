@@ -119,3 +119,12 @@ ideal, and one row's drop is taken for every unit), the units' settling in the c
 history it leaves, mismatch, the comparator's kick-back, its delay and noise, and the line's droop
 through the off switches. The comparator's trip point is a parameter and is not measured by the bench.
 The model was not run against the function bench or in a mismatch run.
+
+## Planted fault
+
+`tests/faults/rowdrv_pass_length.patch` enters the row driver's vref pass device MPU with
+l = 5 um instead of 0.5 um, so that a row at vref settles slowly within the compute phase. At ss
+the levels row still passes (0.081 LSB), while the model row fails (0.210 LSB), because the model
+takes every row as settled. Its DROP_REF moves from -4.62 to -5.53 mV (run fc ss1, a scratch
+copy with the patch). signoff applies the patch to a copy and runs the model row at every
+corner.
