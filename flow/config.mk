@@ -26,8 +26,8 @@ export POST_CTS_TCL = $(PORCIM_ROOT)/flow/post_cts.tcl
 export MAKE_TRACKS = $(PORCIM_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PORCIM_ROOT)/flow/fastroute.tcl
 
-# no decap cells in the fill
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# decaps first, for the Activ density
+export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 
-# density fill from the platform's fill rules
+# density fill, with rules from flow/fill.json passed by scripts/seqflow.sh
 export USE_FILL = 1

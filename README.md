@@ -52,7 +52,7 @@ extracted array, not on an extracted column. The transfer at tt (levels bench, C
 | model | at most 0.15 LSB | 0.093 LSB (tt 0.074) | fs | model against schematic leaves, extracted array | met |
 | logic_bench | 0 | 0 failures | tt | RTL with the model, Icarus | met |
 | logic_reset | 0 | 0 unknown output bits | tt | RTL, Icarus | met |
-| flow_violations | 0 | 11, each a whole-layout density rule | slow, fast | routed sequencer | pending |
+| flow_violations | 0 | 0 | slow, fast | routed sequencer | met |
 | flow_slack_slow | at least 0 ns | 0.042 ns | slow | routed sequencer | met |
 | flow_slack_fast | at least 0 ns | 0.104 ns | fast | routed sequencer | met |
 | comparator_offset_low (project) | at most 3 mV sigma | 1.85 mV | ss, 85 C | schematic leaves, extracted array | met |

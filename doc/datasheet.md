@@ -72,8 +72,9 @@ resistor and capacitor corners. The cycle is timed at 0 C and at 85 C at each co
 
 ## Characteristics
 
-Every figure comes from CI run C2 (commit 9cd8264, `signoff run` on both configurations), except
-the model rows, which come from the model bench runs named below. "Schematic" means schematic
+Every transistor figure comes from CI run C2 (commit 9cd8264, `signoff run` on both
+configurations). The model row comes from run sweep1 of `make sweep`, and the sequencer's rows
+from runs of its benches (see the sequencer note). "Schematic" means schematic
 leaves with the kit's wire-load estimates and the drawn array as its capacitance extraction,
 "extracted" the drawn array alone, and "model" the real-number model.
 
@@ -96,7 +97,10 @@ leaves with the kit's wire-load estimates and the drawn array as its capacitance
 | write with DIN 0.7 ns ahead of its row select | 1 | | 1 | | ff | schematic | met |
 | whole column with the sequencer, pattern and test mode | 1 | 1 | 1 | 1 | every corner | schematic | met |
 | model against the transistors, worst level | at most 0.15 LSB | 0.046 | 0.074 | 0.093 LSB | fs | model | met |
-| sequencer bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | | | logic | see the sequencer note |
+| sequencer bench around the model, failed checks | 0 | | 0 | | tt | logic | met |
+| sequencer outputs unknown after reset | 0 | | 0 | | tt | logic | met |
+| sequencer flow: routing, antenna and DRC violations | 0 | | 0 | | slow, fast | routed sequencer | met |
+| sequencer slack, 5 % derate, 50 MHz | at least 0 ns | 0.042 | | 0.104 ns | min at slow | routed sequencer | met |
 
 The level step is 23.26 mV at tt, level 0 lies at 32.8 mV and level 16 at 404.9 mV. The energy
 without the write is 1.719 pJ. The stretch cycle of 10 ns is missed at every corner, by 1.8 ns at

@@ -134,7 +134,15 @@ routed block and its extracted parasitics and prints the worst setup and hold sl
 corner and the antenna count. `scripts/seqflow.py` adds the detailed router's DRC markers, the
 antenna nets and the KLayout DRC markers into `seqflow.violations`, and takes the worse of
 setup and hold at each corner as `seqflow.slack_slow_ns` and `seqflow.slack_fast_ns`. The
-flow's LVS is not run. The whole bench takes about 2.6 minutes on two cores (run final).
+flow's LVS is not run. The whole bench takes about 3 minutes on two cores (run dc1).
+
+Density fill is made in two passes. The flow places decap cells ahead of the plain fill cells,
+for the Activ density, and its own metal fill uses `flow/fill.json`, the platform's rules with
+shapes down to 1 um and 0.42 um from wiring on Metal1 to Metal3 (0.42 um between fill shapes on
+Metal2 and Metal3). After `finish`, the PDK's KLayout filler adds Activ, GatPoly and metal fill
+to `6_final.gds`, which is the GDS that the KLayout DRC checks and the flow hands over. The
+filler fills only inside an EdgeSeal ring, so `flow/seal_frame.py` draws a 10 um EdgeSeal frame
+around the die before the fill and removes it afterwards.
 
 Port budgets count from the mean clock arrival at the registers (signoff's `at_mean_arrival`),
 so the column's CLK is taken at the tree's mean latency.
@@ -156,23 +164,24 @@ the next CMPCLK rise, at least 11.7 ns after CLK.
 
 ### Results
 
-Run f1 is `signoff sim signoff/porcim.toml seqreset seqflow` on this sequencer. The flow's
-figures come from the routed and extracted layout. The block holds 1,069 cells on 0.063 mm2 of
-die at 41 % utilisation, with 18,746 um2 of cells besides fill.
+Run dc1 is `signoff sim signoff/porcim.toml seqreset seqflow` on this sequencer. The flow's
+figures come from the routed, filled and extracted layout. The block holds 1,069 cells on
+0.063 mm2 of die at 41 % utilisation, with 18,746 um2 of cells besides fill (run f1).
 
 | row | limit | figure | status |
 |---|---|---|---|
 | logic_reset | at most 0 | 0 unknown output bits | met |
-| flow_violations | at most 0 | 11 (0 routing, 0 antenna, 11 KLayout) | pending |
+| flow_violations | at most 0 | 0 (routing, antenna and KLayout) | met |
 | flow_slack_slow | at least 0 ns | 0.042 ns (setup 0.042, hold 0.246) | met |
 | flow_slack_fast | at least 0 ns | 0.104 ns (setup 0.309, hold 0.104) | met |
 
-Every KLayout marker is a whole-layout density or fill coverage rule (Activ, GatPoly and
-Metal1 to Metal5). These rules are set for the whole chip. The flow's fill was added and left
-Metal1 unfilled.
-
 The slow corner's worst path is a column input (WLS), which must settle within 0.5 ns of the CLK
-rise. With DOUT's budget first taken as 19.5 ns, the path from DOUT into bit 0 of the code store
-missed at the slow corner by 0.318 ns, and before TH and code took DOUT as a last OR term the
-flow gave -0.869 ns at the slow corner and -0.043 ns at the fast one (runs final and flow2). The
-flow's LVS was not run, and the transistor function bench was not rerun with the synchroniser.
+rise. The density rules took three steps. With the flow's fill alone, 11 whole-layout density
+markers remained (Activ, GatPoly, Metal1 to Metal5, run f1). The PDK's filler and the denser
+metal fill left only the global Activ density, at 31.7 % against 35 %, because Activ fill keeps
+1.0 um from NWell and so fits only around the cell rows (runs fill/r2 to fill/r6). Decap cells
+in place of plain fill cells in the rows then met it (run dc1). The fill's coupling is not in
+the timed parasitics, because the PDK filler's shapes exist only in the GDS. With DOUT's budget
+first taken as 19.5 ns, the path from DOUT into bit 0 of the code store missed at the slow corner
+by 0.318 ns, and before TH and code took DOUT as a last OR term the flow gave -0.869 ns at the
+slow corner and -0.043 ns at the fast one (runs final and flow2). The flow's LVS was not run.
