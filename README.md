@@ -62,10 +62,11 @@ extracted array, not on an extracted column. The transfer at tt (levels bench, C
 | levels_history (project) | at most 0.25 LSB | 0.024 LSB | ff | schematic leaves, extracted array | met |
 | write_skew (project) | 1 | 1 | ff | schematic leaves, extracted array | met |
 
-Every figure comes from C2, the CI run of commit 9cd8264 (`.ci/run` on a clean clone with an
-empty HOME, `signoff run` on both configurations on 8 cores, 2026-12-26). The cycle row is
-timed at 0 and 85 C at each corner. The crossings of the operating window (`make crossings`) and
-the ramp sweep are recorded in the column and gate driver notes.
+Every figure comes from C3, the CI run of commit c3a6b32 (`.ci/run` on a clean clone with an
+empty HOME, `signoff run` on both configurations on 8 cores, 2026-12-26), which ended SIGNOFF
+PASS on both. The transistor figures equal those of C2, the CI run of commit 9cd8264, to the
+last digit. The cycle row is timed at 0 and 85 C at each corner. The crossings of the operating
+window (`make crossings`) and the ramp sweep are recorded in the column and gate driver notes.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. CI prints that list. The datasheet (`doc/datasheet.md`) gives every row with its minimum,
@@ -115,24 +116,31 @@ where they are missing. The PDK is found under
 
 ## Bench cost
 
-Core-minutes of each bench in C2, summed from the time spans of its run folders' files.
+Core-minutes of each bench in C3, summed from the time spans of its run folders' files, faults
+included.
 
 | bench | runs | core-minutes | a run |
 |---|---|---|---|
-| levels | 65 | 91.2 | 1.40 |
-| function | 5 | 43.6 | 8.7 |
-| comparator | 60 | 24.3 | 0.41 |
-| cycle | 10 | 13.6 | 1.36 |
-| dac | 60 | 10.8 | 0.18 |
-| history | 1 | 5.0 | 5.0 |
-| energy | 1 | 2.8 | 2.8 |
-| pedestal | 5 | 2.0 | 0.41 |
-| hnm | 150 | 1.0 | 0.01 |
-| write_skew | 1 | 0.5 | 0.53 |
-| carray | 5 | 0.4 | 0.09 |
+| levels | 65 | 124.8 | 1.92 |
+| function | 5 | 49.8 | 10.0 |
+| comparator | 60 | 41.3 | 0.69 |
+| cycle | 10 | 20.1 | 2.01 |
+| dac | 60 | 16.2 | 0.27 |
+| model | 5 | 9.2 | 1.83 |
+| fault rowdrv_pass_length (model row) | 5 | 5.8 | 1.17 |
+| history | 1 | 4.7 | 4.7 |
+| energy | 1 | 3.4 | 3.4 |
+| seqflow | 1 | 3.3 | 3.3 |
+| pedestal | 5 | 3.3 | 0.65 |
+| hnm | 150 | 2.1 | 0.01 |
+| fault gdrv_mirror_length (pedestal row) | 5 | 1.5 | 0.30 |
+| write_skew | 1 | 0.5 | 0.50 |
+| carray | 5 | 0.5 | 0.10 |
+| seqbench, seqreset, fault seq_last_bit | 3 | 0.1 | 0.01 |
 
-The whole run came to 195 core-minutes, and C2 took 28 minutes of wall time on 8 cores, so a
-2-core machine needs about 100 minutes. The margin to CI's 120 minutes is small. The CI run of
-the previous commit, whose benches differed only in their step caps, measured the function
-bench at 16.9 minutes a run and the comparator at 0.59 on the same machine, so the time of a run
-varied by up to a factor of two between two CI runs.
+The whole run came to 286 core-minutes and took 41 minutes of wall time on 8 cores. That is over
+the 240 core-minutes that a 2-core machine can give in CI's 120 minutes, and it stands open as
+ci-time in the pending list. The machine showed about 25 % of its CPU time stolen by its host
+during C3. C2 ran the same transistor benches in 195 core-minutes (levels 91, function 44,
+comparator 24, cycle 14), and the CI run before it took 16.9 minutes a function run, so the
+time of a run varied by up to a factor of two between CI runs on this machine.

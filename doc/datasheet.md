@@ -72,9 +72,9 @@ resistor and capacitor corners. The cycle is timed at 0 C and at 85 C at each co
 
 ## Characteristics
 
-Every transistor figure comes from CI run C2 (commit 9cd8264, `signoff run` on both
-configurations). The model row comes from run sweep1 of `make sweep`, and the sequencer's rows
-from runs of its benches (see the sequencer note). "Schematic" means schematic
+Every figure comes from CI run C3 (commit c3a6b32, `signoff run` on both configurations, SIGNOFF
+PASS on both), whose transistor figures equal those of C2 (commit 9cd8264). The model bench in
+C3 and run sweep1 of `make sweep` gave the same model figures. "Schematic" means schematic
 leaves with the kit's wire-load estimates and the drawn array as its capacitance extraction,
 "extracted" the drawn array alone, and "model" the real-number model.
 
@@ -109,7 +109,7 @@ ff, 0 C.
 ## Plots
 
 `make datasheet` draws the plots below with `scripts/datasheet_plots.py`. The ones in this
-document come from C2 (transfer and mismatch), run rs1 of `make ramp-sweep` (pedestal), run
+document come from C2 (transfer and mismatch, equal in C3), run rs1 of `make ramp-sweep` (pedestal), run
 phase1 of the phase bench at tt (timing) and run sweep1 of `make sweep` (threshold sweep).
 
 ## Transfer
