@@ -216,7 +216,7 @@ test is not built yet names the pending row that holds it.
        17.755 ns at ss, 0 C) and of gear at reltol 1e-4 in the history bench, no rows, corners
        or samples dropped. CI run C2 came to 195 core-minutes and 28 minutes on 8 cores. C3,
        with the model, logic and fault benches added, came to 286 core-minutes under about 25 %
-       host steal time, and ci-time stays pending.
+       host steal time, and C4, the same benches, to 223 core-minutes and 33 minutes.
      - The bench-cost table of the README, from the final CI run. The time of a run varied by
        up to a factor of two between two CI runs on the same machine, so the margin to 120
        minutes on 2 cores is small.
