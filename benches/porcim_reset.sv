@@ -14,7 +14,7 @@ module porcim_reset;
   logic [15:0] A_IN, WLS_IN;
   logic        WEN_IN, DIN_IN;
   logic [5:0]  TH_IN;
-  logic        DOUT;
+  wire         DOUT;
   logic [3:0]  TSEL;
   logic [15:0] A, WLS;
   logic        WEN, DIN;
@@ -39,28 +39,13 @@ module porcim_reset;
         if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
     end
 
-  // column stand-in for the test run: cells start unknown, the decision follows at 15 ns
-  logic        column_on = 1'b0;
-  logic [15:0] weights = 'x;
+  // column stand-in for the test run; otherwise DOUT is driven like any other input
+  logic column_on = 1'b0;
+  logic column_dout, free_dout;
 
-  always @(posedge CLK)
-    if (column_on) begin
-      #1;
-      if (WEN === 1'b1)
-        for (int row = 0; row < 16; row++)
-          if (WLS[row] === 1'b1) weights[row] = DIN;
-          else if (WLS[row] !== 1'b0) weights[row] = 1'bx;
-      #14 DOUT = above(A & weights, TH);
-    end
+  column_stub column (.CLK, .enable(column_on), .A, .WLS, .WEN, .DIN, .TH, .DOUT(column_dout));
 
-  // levels 4.8 codes plus 2.83 codes a count, taps at the code plus one half
-  function automatic logic above(input logic [15:0] products, input logic [5:0] code);
-    logic [4:0] count;
-    count = '0;
-    for (int row = 0; row < 16; row++) count += products[row];
-    if ((^{count, code}) === 1'bx) above = 1'bx;
-    else above = 480 + 283 * int'(count) > 100 * int'(code) + 50;
-  endfunction
+  assign DOUT = column_on ? column_dout : free_dout;
 
   task automatic unknown_inputs;
     TEST = 'x;
@@ -70,7 +55,7 @@ module porcim_reset;
     DIN_IN = 'x;
     TH_IN = 'x;
     TSEL = 'x;
-    if (!column_on) DOUT = 'x;
+    free_dout = 'x;
   endtask
 
   task automatic random_inputs;
@@ -80,7 +65,7 @@ module porcim_reset;
     DIN_IN = $random(seed);
     TH_IN = $random(seed);
     TSEL = $random(seed);
-    if (!column_on) DOUT = $random(seed);
+    free_dout = $random(seed);
   endtask
 
   // power-up with every input unknown, reset released between two rises
@@ -143,7 +128,6 @@ module porcim_reset;
 
     else if ($test$plusargs("test")) begin
       column_on = 1'b1;
-      DOUT = 'x;
       power_up();
       random_inputs();
       TEST = 1'b1;

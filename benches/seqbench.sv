@@ -26,7 +26,7 @@ module seqbench;
       .CLK, .RST_N, .TEST, .A_IN, .WLS_IN, .WEN_IN, .DIN_IN, .TH_IN, .DOUT, .TSEL,
       .A, .WLS, .WEN, .DIN, .TH, .TCODE, .PASS, .DONE);
 
-  porcim_model model (.CLK, .A, .WLS, .WEN, .DIN, .TH, .DOUT);
+  seq_column column (.CLK, .A, .WLS, .WEN, .DIN, .TH, .DOUT);
 
   always #(PERIOD_NS / 2) CLK = ~CLK;
 
@@ -46,14 +46,14 @@ module seqbench;
 
   // the model's own tap
   function automatic real tap(input real code);
-    return code / 64.0 * model.VREF_I;
+    return code / 64.0 * column.model.VREF_I;
   endfunction
 
   // highest code whose tap the line beats past the offset, counted over every code, not searched
   function automatic logic [5:0] transition(input real level);
     logic [5:0] code = '0;
     for (int c = 1; c < 64; c++)
-      if (level - model.OFFSET > tap(c)) code = c;
+      if (level - column.model.OFFSET > tap(c)) code = c;
     return code;
   endfunction
 
@@ -118,7 +118,7 @@ module seqbench;
       A_IN = ones(n);
       @(negedge CLK);
       #(PERIOD_NS / 2 - 1.0);
-      line[n] = model.line;
+      line[n] = column.line;
       @(negedge CLK);
     end
     idle_inputs();
@@ -204,7 +204,7 @@ module seqbench;
   endtask
 
   task automatic clear_shifts;
-    for (int n = 0; n <= 16; n++) model.level_shift[n] = 0.0;
+    for (int n = 0; n <= 16; n++) column.level_shift[n] = 0.0;
   endtask
 
   real nominal [17];
@@ -241,7 +241,7 @@ module seqbench;
     // a level above the next one, at both ends and in the middle
     foreach (reversed[k]) begin
       phase = $sformatf("level %0d above level %0d", reversed[k], reversed[k] + 1);
-      model.level_shift[reversed[k]] = nominal[reversed[k] + 1] - nominal[reversed[k]] + 2.0 * lsb;
+      column.level_shift[reversed[k]] = nominal[reversed[k] + 1] - nominal[reversed[k]] + 2.0 * lsb;
       measure_levels();
       check(expected[reversed[k] - 1] > expected[reversed[k]], {"planted ", phase, " gives ordered codes"});
       run_test(1'b0, phase);
@@ -250,7 +250,7 @@ module seqbench;
     end
 
     // level 1 below tap 1
-    model.level_shift[1] = tap(0.5) + model.OFFSET - nominal[1];
+    column.level_shift[1] = tap(0.5) + column.model.OFFSET - nominal[1];
     measure_levels();
     check(expected[0] == 6'd0, "planted level 1 does not saturate at code 0");
     run_test(1'b0, "level 1 below tap 1");
@@ -258,7 +258,7 @@ module seqbench;
     clear_shifts();
 
     // level 16 above tap 63
-    model.level_shift[16] = tap(63.5) + model.OFFSET - nominal[16];
+    column.level_shift[16] = tap(63.5) + column.model.OFFSET - nominal[16];
     measure_levels();
     check(expected[15] == 6'd63, "planted level 16 does not saturate at code 63");
     run_test(1'b0, "level 16 above tap 63");

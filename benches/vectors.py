@@ -34,10 +34,19 @@ def levels():
     """An idle cycle, all rows written with ones, then the counts from both ends inwards (0 16 1 15 ... 8).
 
     Half of the counts follow a count far from them, so a unit that settles short of its
-    target in the compute phase shows as a level error.
+    target in the compute phase shows as a level error. Row 15 holds a 0 with its activation
+    high in every count below 16, so that its unit is held at ground through the bitcell's
+    read port. It is written with a 1 in the cycle of count 16 and with a 0 in the cycles on
+    either side.
     """
     order = [count for pair in zip(range(8), range(16, 8, -1)) for count in pair] + [8]
-    return power_up() + [cycle(count) for count in order]
+    last = 15
+    cycles = power_up()
+    for index, count in enumerate(order):
+        writes = (last,) if index < 3 else ()
+        active = range(16) if count == 16 else [*range(count), last]
+        cycles.append(cycle(count, write_rows=writes, din=int(count == 16), active=active))
+    return cycles
 
 
 def history():

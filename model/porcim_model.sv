@@ -35,9 +35,6 @@ module porcim_model #(
 );
   real line;              // CL before the comparator clock of the current cycle (V)
   real threshold;         // VTH of the current cycle (V)
-  /* verilator lint_off UNDRIVEN */
-  real level_shift [17];  // added to level n, 0 by default; a testbench may set it hierarchically to plant a fault
-  /* verilator lint_on UNDRIVEN */
 
   localparam real PI = 3.14159265358979;
   localparam int UNITS = 16;
@@ -124,7 +121,7 @@ module porcim_model #(
   always @(posedge CLK) begin
     #(INPUT_NS);
     weight <= written;
-    line <= level(count) + level_shift[count];
+    line <= level(count);
     threshold <= tap(TH);
   end
 

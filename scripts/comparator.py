@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
-"""Comparator figures from the comparator bench: input offset at two common modes, decision delay, hold."""
+"""Comparator figures from the comparator bench: input offset at three common modes, decision delay, hold."""
 
 import os
 import sys
 
 from bench_files import BenchError, read_columns, run_folder_main
 
-COMMON_MODES = ("low", "high")
+COMMON_MODES = ("low", "high", "mid")
 INP, INN, DOUT = 2, 3, 4
 VECTORS = 4
 CYCLES = 9
-CLEAR_CYCLE = 9
-RISES = 2 * CYCLES + 1
+CLEAR_CYCLES = (9, 19)
+RISES = len(COMMON_MODES) * CYCLES + len(CLEAR_CYCLES)
 DELAY_CYCLES = ((0, True), (1, False))
 DELAY_INPUT = 10e-3
 RESOLUTION = 2e-3
@@ -65,10 +65,12 @@ def decisions(rows):
 
 
 def split(entries):
-    """The nine cycles at each common mode; the cycle between them only clears DOUT and must decide low."""
-    if entries[CLEAR_CYCLE]["decision"]:
-        raise BenchError(f"clearing cycle decided high at {entries[CLEAR_CYCLE]['input'] * 1e3:.2f} mV")
-    return {"low": entries[:CYCLES], "high": entries[CLEAR_CYCLE + 1:]}
+    """The nine cycles at each common mode; each cycle between them only clears DOUT and must decide low."""
+    for clear in CLEAR_CYCLES:
+        if entries[clear]["decision"]:
+            raise BenchError(f"clearing cycle {clear} decided high at {entries[clear]['input'] * 1e3:.2f} mV")
+    starts = [0] + [clear + 1 for clear in CLEAR_CYCLES]
+    return {mode: entries[start:start + CYCLES] for mode, start in zip(COMMON_MODES, starts)}
 
 
 def trip(entries, mode):

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Line levels against their least-squares line.
 
-The counts come from the bench's vector file (the number of A inputs high in each
-cycle), the sampled line voltages from the deck ('cycle volts' a line). Write cycles
-are left out. The fit runs through the mean of each count, so counts sampled more
-often weigh no more, and every sample is judged against it. The level step (LSB)
-is the fitted slope.
+The counts come from the bench's vector file (the rows whose A input is high and whose
+cell holds a 1, a write counting in its own cycle), the sampled line voltages from the
+deck ('cycle volts' a line). A cycle with an active row whose cell was never written is
+left out. The fit runs through the mean of each count, so counts sampled more often
+weigh no more, and every sample is judged against it. The level step (LSB) is the
+fitted slope.
 """
 
 import os
@@ -37,14 +38,21 @@ def _rows(path, width):
 
 
 def read_counts(path):
-    """{cycle: count} for every cycle that writes nothing."""
+    """{cycle: count} for every cycle whose active rows all hold a written weight."""
     counts = {}
+    weights = [None] * ROWS
     for index, (number, words) in enumerate(_rows(path, 1 + 2 * ROWS + 2 + 6)):
         bits = words[1:]
         if any(bit not in ("0s", "1s") for bit in bits):
             raise LevelsError(f"{path}:{number}: a bit is not 0s or 1s")
-        if bits[WEN_COLUMN] == "0s":
-            counts[index] = sum(bit == "1s" for bit in bits[:ROWS])
+        high = [bit == "1s" for bit in bits]
+        if high[WEN_COLUMN]:
+            for row in range(ROWS):
+                if high[ROWS + row]:
+                    weights[row] = high[WEN_COLUMN + 1]
+        active = [row for row in range(ROWS) if high[row]]
+        if all(weights[row] is not None for row in active):
+            counts[index] = sum(1 for row in active if weights[row])
     return counts
 
 

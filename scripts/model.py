@@ -482,11 +482,11 @@ def run_model(folder, parameters):
     (folder / "model_parameters.svh").write_text(",\n".join(f".{name}({value:.9e})" for name, value in parameters.items()) + "\n")
     program = folder / "model_levels.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(program),
-                               str(ROOT / "benches" / "model_levels.sv"), str(ROOT / "model" / "porcim_model.sv")],
+                               str(ROOT / "benches" / "model_column.sv"), str(ROOT / "model" / "porcim_model.sv")],
                               capture_output=True, text=True, timeout=120)
     if compiled.returncode != 0 or not program.is_file():
         raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(program), "+levels"], capture_output=True, text=True, timeout=120)
     (folder / "model_levels.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ModelError(f"vvp failed: {done.stderr.strip()}")

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["benches/seqbench.sv", "rtl/porcim_seq.sv", "model/porcim_model.sv"]
+SOURCES = ["benches/seqbench.sv", "benches/seq_column.sv", "rtl/porcim_seq.sv", "model/porcim_model.sv"]
 TIMEOUT_S = 300
 SUMMARY = re.compile(r"seqbench checks (\d+) failures (\d+)")
 

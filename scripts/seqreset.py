@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "benches/porcim_reset.sv", ROOT / "rtl/porcim_seq.sv"]
+SOURCES = [ROOT / "benches/porcim_reset.sv", ROOT / "benches/column_stub.sv", ROOT / "rtl/porcim_seq.sv"]
 TIME_LIMIT_S = 300
 
 # lines each run must print once, besides its count

@@ -68,11 +68,11 @@ def run_model(parameters, work):
     (work / "model_parameters.svh").write_text(parameters.read_text())
     program = work / "model_sweep.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(work), "-o", str(program),
-                               str(ROOT / "benches" / "model_sweep.sv"), str(ROOT / "model" / "porcim_model.sv")],
+                               str(ROOT / "benches" / "model_column.sv"), str(ROOT / "model" / "porcim_model.sv")],
                               capture_output=True, text=True, timeout=120)
     if compiled.returncode != 0:
         raise SweepError(f"iverilog failed: {compiled.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["vvp", "-n", str(program), "+sweep"], capture_output=True, text=True, timeout=300)
     (work / "model_sweep.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SweepError(f"vvp failed: {done.stderr.strip()}")

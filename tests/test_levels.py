@@ -20,8 +20,15 @@ def ramp(step=0.025, offset=0.01, bumps=None):
 
 def test_counts_come_from_the_vectors():
     counts = levels.read_counts(VECTORS)
-    assert 0 not in counts
+    assert counts[0] == 0
     assert [counts[cycle] for cycle in range(1, 18)] == list(range(17))
+
+
+def test_counts_follow_the_weights():
+    # a row counts only while its cell holds a 1, a write counts in its own cycle, and a cycle with an
+    # active row that was never written is left out
+    counts = levels.read_counts(CASES / "levels_mixed.vec")
+    assert counts == {0: 0, 1: 4, 2: 2, 4: 12}
 
 
 def test_bump_in_the_middle():

@@ -107,8 +107,8 @@ def test_model_levels_plain_share_without_charge_terms(tmp_path):
         assert got == pytest.approx(count * 0.452 * 26.0 / (16 * 26.0 + 70.0), abs=1e-7)
 
 
-def test_decision_and_planted_shift(tmp_path):
-    # count 4 against code 10: the line lies at 96.7 mV against 70.6 mV, then 40 mV lower with the shift
+def test_decision_follows_the_count(tmp_path):
+    # count 4 against code 10: the line lies at 96.7 mV against 70.6 mV, then count 2 at 48.4 mV lies below it
     output = icarus(tmp_path, """`timescale 1ns / 1ps
 module bench;
   logic clk = 1'b0, wen = 1'b1, dout;
@@ -122,9 +122,9 @@ module bench;
     #0.2 $display("after %b %.6f", dout, dut.line);
     clk = 1'b0;
     wen = 1'b0;
-    dut.level_shift[4] = -0.040;
+    a = 16'h0003;
     #5 clk = 1'b1;
-    #15.1 $display("shifted %b", dout);
+    #15.1 $display("lower %b %.6f", dout, dut.line);
     $finish(0);
   end
 endmodule
@@ -132,7 +132,7 @@ endmodule
     lines = output.splitlines()
     assert lines[0] == "before 0"
     assert lines[1].startswith("after 1 0.0967")
-    assert lines[2] == "shifted 0"
+    assert lines[2].startswith("lower 0 0.0483")
 
 
 # measurement code

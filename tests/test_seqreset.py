@@ -41,7 +41,8 @@ def test_a_count_printed_twice_fails():
 
 def simulate(tmp_path, rtl, run):
     program = tmp_path / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches/porcim_reset.sv"), str(rtl)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches/porcim_reset.sv"),
+                    str(ROOT / "benches/column_stub.sv"), str(rtl)],
                    check=True)
     result = subprocess.run(["vvp", "-n", str(program), f"+{run}"], capture_output=True, text=True, check=True)
     return result.stdout

@@ -102,24 +102,25 @@ def search_inputs(trip):
     return inputs
 
 
-def comparator_wave(inputs, trips, delays, lose_low=False, flipped=(), clear=-30e-3):
-    """Clock rises at 12 ns and every 20 ns after: nine cycles at 0.05 V, a clearing cycle, nine at 0.41 V.
-    Inputs step in mid-reset, and DOUT follows the trip points."""
-    rises = [12e-9 + 20e-9 * n for n in range(19)]
-    modes = ["low"] * 9 + ["clear"] + ["high"] * 9
-    common = {"low": 0.05, "clear": 0.41, "high": 0.41}
-    differences = inputs["low"] + [clear] + inputs["high"]
-    trips = dict(trips, clear=trips["high"])
+def comparator_wave(inputs, trips, delays, lose_low=False, flipped=(), clear=-30e-3, clear_mid=-30e-3):
+    """Clock rises at 12 ns and every 20 ns after: nine cycles at 0.05 V, a clearing cycle, nine at 0.41 V,
+    a clearing cycle, nine at 0.23 V. Inputs step in mid-reset, and DOUT follows the trip points."""
+    rises = [12e-9 + 20e-9 * n for n in range(29)]
+    modes = ["low"] * 9 + ["clear"] + ["high"] * 9 + ["clear_mid"] + ["mid"] * 9
+    common = {"low": 0.05, "clear": 0.41, "high": 0.41, "clear_mid": 0.23, "mid": 0.23}
+    differences = inputs["low"] + [clear] + inputs["high"] + [clear_mid] + inputs["mid"]
+    trips = dict(trips, clear=trips["high"], clear_mid=trips["mid"])
+    starts = {"low": 0, "high": 10, "mid": 20}
     events = []
     for n, rise in enumerate(rises):
         mode = modes[n]
-        index = n if n < 9 else n - 10
+        index = n - starts.get(mode, n)
         decision = 1 if differences[n] > trips[mode] else 0
         if (mode, index) in flipped:
             decision = 1 - decision
-        delay = delays[mode][decision] if mode != "clear" and index < 2 else 0.6e-9
+        delay = delays[mode][decision] if mode in starts and index < 2 else 0.6e-9
         events.append((rise, decision, rise + EDGE / 2 + delay))
-    times = {0.0, 380e-9}
+    times = {0.0, 580e-9}
     for rise in rises:
         times.update([rise - 8e-9, rise - 8e-9 + EDGE, rise, rise + EDGE, rise + 7e-9, rise + 7e-9 + EDGE,
                       rise + 9e-9, rise + 15e-9])
@@ -165,30 +166,37 @@ def searched(trips, delays, **options):
 
 
 def comparator_cases():
-    delays_high = {"low": {0: 0.7e-9, 1: 0.5e-9}, "high": {0: 1.2e-9, 1: 0.9e-9}}
-    delays_low = {"low": {0: 1.2e-9, 1: 0.9e-9}, "high": {0: 0.7e-9, 1: 0.5e-9}}
-    write("comparator_high_worst", "comparator_wave.txt",
-          searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high))
+    fast, slow = {0: 0.7e-9, 1: 0.5e-9}, {0: 1.2e-9, 1: 0.9e-9}
+    delays_high = {"low": fast, "high": slow, "mid": fast}
+    delays_low = {"low": slow, "high": fast, "mid": fast}
+    delays_mid = {"low": fast, "high": fast, "mid": slow}
+    usual = {"low": 0.6e-3, "high": -1.4e-3, "mid": 0.1e-3}
+    write("comparator_high_worst", "comparator_wave.txt", searched(usual, delays_high))
     write("comparator_low_worst", "comparator_wave.txt",
-          searched({"low": -1.4e-3, "high": 0.6e-3}, delays_low))
+          searched({"low": -1.4e-3, "high": 0.6e-3, "mid": 0.1e-3}, delays_low))
+    write("comparator_mid_worst", "comparator_wave.txt",
+          searched({"low": 0.6e-3, "high": 0.1e-3, "mid": -1.4e-3}, delays_mid))
     write("comparator_offset_3mv", "comparator_wave.txt",
-          searched({"low": 2.6e-3, "high": 0.6e-3}, delays_high))
-    write("comparator_hold_lost", "comparator_wave.txt",
-          searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high, lose_low=True))
+          searched({"low": 2.6e-3, "high": 0.6e-3, "mid": 0.1e-3}, delays_high))
+    write("comparator_hold_lost", "comparator_wave.txt", searched(usual, delays_high, lose_low=True))
 
     # 4 mV decided low after 1 mV decided high
-    write("comparator_disordered", "comparator_wave.txt",
-          searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high, flipped={("low", 5)}))
+    write("comparator_disordered", "comparator_wave.txt", searched(usual, delays_high, flipped={("low", 5)}))
 
     # the clearing cycle at 0.41 V decides high, so the first delay cycle there has no rising edge
-    write("comparator_not_cleared", "comparator_wave.txt",
-          searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high, clear=5e-3))
+    write("comparator_not_cleared", "comparator_wave.txt", searched(usual, delays_high, clear=5e-3))
 
-    write("comparator_garbled", "comparator_wave.txt",
-          searched({"low": 0.6e-3, "high": -1.4e-3}, delays_high)[:40])
+    # the same for the clearing cycle ahead of the middle common mode
+    write("comparator_mid_not_cleared", "comparator_wave.txt", searched(usual, delays_high, clear_mid=5e-3))
+
+    write("comparator_garbled", "comparator_wave.txt", searched(usual, delays_high)[:40])
     path = os.path.join(HERE, "comparator_garbled", "comparator_wave.txt")
     with open(path, "a") as handle:
         handle.write(" 9.0e-08 1.2 9.0e-08 0.05 9.0e-08 0.05 9.0e-08 x.y\n")
+
+    # the run stopped after the top of the range: nineteen clock rises, no middle common mode
+    write("comparator_two_modes", "comparator_wave.txt",
+          [row for row in searched(usual, delays_high) if row[0] <= 390e-9])
 
 
 if __name__ == "__main__":

@@ -9,7 +9,6 @@ module function_column;
   logic        decision;
   logic [31:0] rows;
   logic [7:0]  shared;
-  logic [15:0] weights;
   logic [15:0] activations, selects;
   logic [5:0]  threshold;
   logic        write_enable, write_data;
@@ -33,30 +32,13 @@ module function_column;
     forever #10 clock = ~clock;
   end
 
-  // unwritten cells are unknown, and the decision follows at 15 ns
-  initial begin
-    weights = 'x;
-    decision = 1'b0;
-  end
+  column_stub #(.START(1'b0)) column (.CLK(clock), .enable(1'b1), .A(activations), .WLS(selects), .WEN(write_enable),
+                                       .DIN(write_data), .TH(threshold), .DOUT(decision));
 
   always @(posedge clock) begin
     #1;
-    if (write_enable === 1'b1) begin
-      if (first_write_ns < 0) first_write_ns = $realtime - 1.0;
-      for (int row = 0; row < 16; row++)
-        if (selects[row]) weights[row] = write_data;
-    end
-    #14 decision = above(activations & weights, threshold);
+    if (write_enable === 1'b1 && first_write_ns < 0) first_write_ns = $realtime - 1.0;
   end
-
-  // levels 4.8 codes plus 2.83 codes a count, taps at the code plus one half
-  function automatic logic above(input logic [15:0] products, input logic [5:0] code);
-    logic [4:0] count;
-    count = '0;
-    for (int row = 0; row < 16; row++) count += products[row];
-    if ((^{count, code}) === 1'bx) above = 1'bx;
-    else above = 480 + 283 * int'(count) > 100 * int'(code) + 50;
-  endfunction
 
   initial begin
     #(STOP_NS);

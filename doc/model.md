@@ -24,7 +24,6 @@ in Icarus (`iverilog -g2012`) and passes `verilator --lint-only -Wall --timing`.
 |---|---|
 | line | CL before the comparator clock of the current cycle (V) |
 | threshold | VTH of the current cycle (V) |
-| level_shift[0:16] | added to level n, 0 unless a testbench sets it hierarchically to plant a fault |
 
 ## Line levels
 
@@ -86,7 +85,7 @@ The model bench (`scripts/model.py`, bench `model` of `signoff/porcim.toml`, row
 corner that signoff gives it. It starts the levels deck (`benches/levels.sp` with the corner's header
 and cells) on one core and, on a second, the six short decks of the table above, each on the leaf
 schematics and the array's extraction. It then writes the parameters into the run folder, runs the
-model in Icarus (`benches/model_levels.sv`) over counts 0 to 16 and codes 0 to 63, and prints
+model in Icarus (`benches/model_column.sv`, run with +levels) over counts 0 to 16 and codes 0 to 63, and prints
 err_lsb, the largest distance between a model level and the transistor level of the same count in
 level steps of the transistor levels' fitted slope, with every parameter and both sets of levels.
 A failed deck, a missing or unparsed value or a model output that is not exactly 17 levels and 64

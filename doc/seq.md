@@ -89,9 +89,10 @@ the column's phases do.
 The expected transition codes are found without the sequencer's search. All rows are written
 with ones through functional mode, the model's `line` is read for every count, and c_n is the
 highest code whose tap (code / 64 of vref_i, the model's own tap) lies below level n less the
-comparator offset, found by comparing every code from 1 to 63. Faults are planted through the
-model's `level_shift`, and the testbench checks that each planted shift gives the codes it aims
-at.
+comparator offset, found by comparing every code from 1 to 63. The column around the sequencer is
+a stand-in of the testbench's own (`benches/seq_column.sv`): the product model, whose line the
+testbench shifts count by count to plant column faults, decided by the model's own rule. The
+testbench checks that each planted shift gives the codes it aims at.
 
 | phase | checked |
 |---|---|
@@ -118,7 +119,7 @@ CLK rise. From the release on it drives the inputs and records every output bit 
 (X or Z) at a CLK rise. The functional run drives random inputs for 70 cycles and asserts RST_N
 once more between two rises, where every output must read 0 within 1 ns. The test run raises
 TEST at the release, takes DOUT from a behavioural column whose cells are unknown until
-written, waits for DONE, reads all sixteen codes through TSEL and returns to functional mode.
+written (`benches/column_stub.sv`, which the function wrapper's Icarus test also uses), waits for DONE, reads all sixteen codes through TSEL and returns to functional mode.
 Its DONE and PASS must be high. The figure `seqreset.unknown_outputs` is the number of unknown
 output bits, summed over both runs, and a failed compile, a missing line or an unfinished run
 prints no figure.
