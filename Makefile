@@ -74,9 +74,9 @@ datasheet: packages build
 	python3 scripts/sweep.py -j $(shell nproc)
 	python3 scripts/datasheet_plots.py --signoff build/signoff/porcim --phase build/phase --ramp build/ramp_sweep.md --sweep build/sweep --out doc
 
-# the pedestal, phase and cycle benches at the crossings of the operating window
+# every block's shortest bench at the crossings of the operating window, table in build/crossings/crossings.md
 crossings: build
-	python3 scripts/crossings.py -j $(shell nproc)
+	python3 scripts/crossings.py -j $(or $(JOBS),$(shell nproc))
 
 test: packages build
 	python3 -m pytest -q tests
