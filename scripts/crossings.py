@@ -261,6 +261,12 @@ def report(values, bounds, log, source, columns=COLUMNS):
     return "\n".join(head + lines + tail) + "\n", failures
 
 
+def collect(runs, log, returncode, bounds, source):
+    if returncode != 0:
+        raise CrossingError(f"signoff sim ended with {returncode}: {log.strip().splitlines()[-1] if log.strip() else 'no output'}")
+    return report(read_values(Path(runs) / "spec" / "values.csv"), bounds, log, source)
+
+
 def main():
     parser = argparse.ArgumentParser(description="block benches at the crossings")
     parser.add_argument("-j", type=int, default=2, help="cores")
@@ -271,6 +277,7 @@ def main():
     markdown = folder / "crossings.md"
     markdown.unlink(missing_ok=True)
     try:
+        source = f"commit {commit()}"
         project = tomllib.loads(Path("signoff/porcim.toml").read_text())
         bounds = limits("signoff/porcim.toml")
         config = folder / "crossings.toml"
@@ -280,9 +287,7 @@ def main():
                                "--out", str(runs)], capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / "crossings.log").write_text(log)
-        if done.returncode != 0:
-            raise CrossingError(f"signoff sim ended with {done.returncode}; see {folder / 'crossings.log'}")
-        text_out, failures = report(read_values(runs / "spec" / "values.csv"), bounds, log, f"commit {commit()}")
+        text_out, failures = collect(runs, log, done.returncode, bounds, source)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2

@@ -92,7 +92,7 @@ where they are missing. The PDK is found under
 | `make check` | the tests under `tests/`, then `signoff run` on `signoff/carray.toml` and `signoff/porcim.toml`, whole |
 | `make ramp-sweep` | the gate driver's bias resistor swept at ss and ff (pedestal against ramp rate) |
 | `make history` | the history bench at every corner (CI runs ff alone) |
-| `make crossings` | the pedestal, phase and cycle benches at the crossings of the operating window |
+| `make crossings` | every block's shortest bench once at six crossings of the operating window, tabled in `build/crossings/crossings.md` (`JOBS=N` sets the runs at a time, nproc by default) |
 | `make sweep` | the model bench at every corner, then the full threshold sweep (64 codes against 17 counts) on the model |
 | `make datasheet` | the datasheet's plots, from the last `make signoff` and fresh phase, ramp and model sweeps |
 | `make doc/carray_layout.png` | the layout picture of the array note |
