@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Runs the shortest bench of every block once at the crossings of the operating window, and tables them.
+"""Each block's shortest bench once at the crossings of the operating window, tabled against its rows' limits.
 
-The crossings are not corners of the locked limits, so they get a configuration of their own,
-written into build/crossings from the project's cells, benches and spice options. Each figure
-is judged against the limit of the row it stands for, and the table is printed, never signed off.
+The crossings are not corners of the locked limits, so they get a configuration of their own, written
+into build/crossings from the project's cells, benches and spice options. The table is printed, never
+signed off.
 """
 
 import argparse
@@ -182,14 +182,14 @@ def worst(column, values, bounds):
     if not found:
         return "no value"
     low, high = bounds
-    if high is not None:
-        value, crossing = max(found)
-    elif low is not None:
-        value, crossing = min(found)
-    else:
-        least, greatest = min(found)[0], max(found)[0]
+    least, greatest = min(value for value, _ in found), max(value for value, _ in found)
+    if low is None and high is None:
         return f"{least:.{column.digits}f} to {greatest:.{column.digits}f}"
-    return f"{value:.{column.digits}f} ({crossing})"
+    value = greatest if high is not None else least
+    where = [crossing for found_value, crossing in found if found_value == value]
+    if len(where) == len(CROSSINGS):
+        return f"{value:.{column.digits}f} (every crossing)"
+    return f"{value:.{column.digits}f} ({', '.join(where)})"
 
 
 def table(values, bounds, columns=COLUMNS):

@@ -156,6 +156,7 @@ def test_table_of_known_values(known, bounds):
     assert bottom["range margin"] == "1.90 (ff_bcs_low_hot)"
     assert bottom["hold margin"] == "395 (ss_wcs_hot)"
     assert bottom["comparator offset"] == "-0.42 to 0.40"
+    assert bottom["dac monotonic"] == "0 (ff_wcs_high_cold)"
     assert bottom["compute phase"] == "7.12 to 8.73"
 
 
@@ -177,6 +178,12 @@ def test_worst_of_a_minimum_in_both_orders(bounds, first, second):
     values = {("hnm.hnm_mv", "ss_bcs_hot"): first, ("hnm.hnm_mv", "ff_wcs_high_cold"): second}
     where = "ss_bcs_hot" if first < second else "ff_wcs_high_cold"
     assert crossings.worst(COLUMN["hold margin"], values, bounds["hold_margin"]) == f"150 ({where})"
+
+
+def test_worst_names_every_crossing_that_shares_it(known, bounds):
+    assert crossings.worst(COLUMN["write skew"], known, bounds["write_skew"]) == "1 (every crossing)"
+    values = {("hnm.hnm_mv", "ss_wcs_hot"): 150.0, ("hnm.hnm_mv", "ss_bcs_hot"): 150.0, ("hnm.hnm_mv", "ss_wcs_cold"): 300.0}
+    assert crossings.worst(COLUMN["hold margin"], values, bounds["hold_margin"]) == "150 (ss_wcs_hot, ss_bcs_hot)"
 
 
 def test_worst_without_any_value(bounds):

@@ -149,20 +149,50 @@ two codes at every corner and in every sample of the ss mismatch run.
 
 ## Crossings
 
-`make crossings` ran the pedestal, phase and cycle benches once at four crossings of the
-operating window outside the locked corners (schematic leaves, extracted array, signoff sim
-through scripts/crossings.py, run of this commit's parent). Every bench ran and every cycle case
-decided right.
+The crossings of the operating window put the transistor corners against the opposite passives
+and the far ends of supply and temperature. `make crossings` (scripts/crossings.py) runs the
+shortest bench of every block once at six of them, without mismatch (signoff sim with `--samples
+0`), from a configuration of its own under build/crossings that takes the project's cells, benches
+and spice options. The netlist is the schematic leaves with the extracted array. Every bench runs
+at the crossing's own supply and temperature, the cycle bench too (its row times 0 and 85 C at
+each corner) and the hold margin bench too (its row sits at 1.08 V, 85 C), because a crossing is a
+single point of the window. Each figure is judged against the limit of the row it stands for. The
+comparator offset and the phase generator's edges have no limit and are reported. The compute
+phase runs from the CS rise to the CSF rise, and CMPCLK is timed from the CLK rise at the pin, both
+in the phase bench. The ss, 1.08 V, 0 C crossing with wcs passives is also the locked ss corner,
+and its figures repeat those of the CI run (cycle 17.72 ns, pedestal 0.181 LSB, range margin 3.27
+codes).
 
-| crossing | pedestal | compute phase | CMPCLK after CLK | cycle |
-|---|---|---|---|---|
-| ss, 1.08 V, 0 C, bcs passives | 0.155 LSB | 7.55 ns | 13.89 ns | 15.84 ns |
-| ff, 1.32 V, 85 C, wcs passives | 0.058 LSB | 9.63 ns | 14.10 ns | 14.92 ns |
-| ss, 1.08 V, 85 C, wcs passives | 0.187 LSB | 9.06 ns | 15.84 ns | 17.72 ns |
-| ff, 1.08 V, 0 C, bcs passives | 0.101 LSB | 7.12 ns | 11.43 ns | 12.90 ns |
+| crossing | levels (LSB) | range margin (codes) | pedestal (LSB) | compute phase (ns) | CMPCLK after CLK (ns) | cycle (ns) | dac monotonic | comparator offset (mV) | hold margin (mV) | write skew | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | at most 0.25 | at least 2 | at most 0.25 | reported | reported | at most 20 | at least 1 | reported | at least 120 | at least 1 | |
+| ss_wcs_cold (ss, 1.08 V, 0 C, wcs passives) | 0.008 | 3.27 | 0.181 | 9.18 | 16.08 | 17.72 | 1 | -2.05 | 470 | 1 | every figure met |
+| ss_wcs_hot (ss, 1.08 V, 85 C, wcs passives) | 0.009 | 3.29 | 0.193 | 9.07 | 15.82 | 17.69 | 1 | -1.80 | 446 | 1 | every figure met |
+| ss_bcs_hot (ss, 1.08 V, 85 C, bcs passives) | 0.024 | 4.00 | 0.177 | 7.44 | 14.03 | 15.67 | 1 | -2.58 | 446 | 1 | every figure met |
+| ff_bcs_low_hot (ff, 1.08 V, 85 C, bcs passives) | 0.009 | 4.99 | 0.086 | 7.75 | 12.14 | 13.49 | 1 | -3.02 | 403 | 1 | every figure met |
+| ff_wcs_high_cold (ff, 1.32 V, 0 C, wcs passives) | 0.016 | 4.75 | 0.029 | 8.79 | 12.82 | 13.83 | 1 | -2.35 | 499 | 1 | every figure met |
+| ff_bcs_low_cold (ff, 1.08 V, 0 C, bcs passives) | 0.012 | 4.91 | 0.110 | 7.29 | 11.63 | 12.83 | 1 | -2.48 | 428 | 1 | every figure met |
+| worst | 0.024 (ss_bcs_hot) | 3.27 (ss_wcs_cold) | 0.193 (ss_wcs_hot) | 7.29 to 9.18 | 11.63 to 16.08 | 17.72 (ss_wcs_cold) | 1 (ff_bcs_low_cold) | -3.02 to -1.80 | 403 (ff_bcs_low_hot) | 1 (ff_bcs_low_cold) | |
 
-The compute phase runs from the CS rise to the CSF rise, and CMPCLK from the CLK rise at the pin,
-in the phase bench. The shortest compute phase, 7.12 ns at ff, 1.08 V, 0 C with bcs passives,
-still left the units within 0.22 mV of their row level when the ramp began (pedestal bench,
-settle_mv), and the largest distance was 0.94 mV at ss, 85 C. No row missed at a crossing, so
-none was added. The levels, history and energy benches were not run at the crossings.
+Run xr1 (design of commit fa74532, schematic leaves with the extracted array) gave a value for
+every bench at every crossing, and every judged figure met its limit, so no row was added. The
+cycle, the range margin and the pedestal are tightest at ss with wcs passives, as at the locked
+corners, the levels at ss with bcs passives and the hold margin at ff, 1.08 V, 85 C. At the crossing where the earliest CMPCLK meets the
+slowest settling (ff, 1.08 V, 85 C, bcs passives) CMPCLK rose 12.14 ns after CLK, while VTH settled
+to 2.5 mV in 10.29 ns after a half-range code step (dac bench, settle_ns), and the cycle bench
+decided its four cases right in 13.49 ns. At ff, 1.08 V, 0 C with bcs passives CMPCLK came 11.63 ns
+after CLK against 9.69 ns of DAC settling. The shortest compute phase, 7.29 ns at that crossing,
+left the units within 0.23 mV of their row level when the ramp began (pedestal bench, settle_mv),
+and the largest distance was 1.04 mV at ss, 1.08 V, 85 C with wcs passives.
+
+The comparator's offset without mismatch lies between -1.80 and -3.02 mV, most negative at the low
+common mode at ff, 1.08 V, 85 C with bcs passives. Because this systematic offset exceeds 2 mV, the
+comparator bench's correct_2mv figure, which no row judges, is 0 at every crossing. The write
+skew case kept the old row at every crossing, with the WLP rise at least 0.43 ns after the old row
+select fell (ff, 1.08 V, 0 C, bcs passives). The cycle bench adds the register's setup time from
+the kit's Liberty file of the crossing's supply, so the ff crossings at 1.08 V carry the slow
+library's 0.22 ns.
+
+Not run at the crossings: the mismatch samples, the history, energy, function and model benches,
+the sf and fs corners against either passive corner, ss at 1.32 V and ff at 1.32 V, 85 C with wcs
+passives.
