@@ -172,18 +172,20 @@ codes).
 | ff_bcs_low_hot (ff, 1.08 V, 85 C, bcs passives) | 0.009 | 4.99 | 0.086 | 7.75 | 12.14 | 13.49 | 1 | -3.02 | 403 | 1 | every figure met |
 | ff_wcs_high_cold (ff, 1.32 V, 0 C, wcs passives) | 0.016 | 4.75 | 0.029 | 8.79 | 12.82 | 13.83 | 1 | -2.35 | 499 | 1 | every figure met |
 | ff_bcs_low_cold (ff, 1.08 V, 0 C, bcs passives) | 0.012 | 4.91 | 0.110 | 7.29 | 11.63 | 12.83 | 1 | -2.48 | 428 | 1 | every figure met |
-| worst | 0.024 (ss_bcs_hot) | 3.27 (ss_wcs_cold) | 0.193 (ss_wcs_hot) | 7.29 to 9.18 | 11.63 to 16.08 | 17.72 (ss_wcs_cold) | 1 (ff_bcs_low_cold) | -3.02 to -1.80 | 403 (ff_bcs_low_hot) | 1 (ff_bcs_low_cold) | |
+| worst | 0.024 (ss_bcs_hot) | 3.27 (ss_wcs_cold) | 0.193 (ss_wcs_hot) | 7.29 to 9.18 | 11.63 to 16.08 | 17.72 (ss_wcs_cold) | 1 (every crossing) | -3.02 to -1.80 | 403 (ff_bcs_low_hot) | 1 (every crossing) | |
 
-Run xr1 (design of commit fa74532, schematic leaves with the extracted array) gave a value for
-every bench at every crossing, and every judged figure met its limit, so no row was added. The
+Run xr2 (commit 88514e1, schematic leaves with the extracted array, 10 minutes at three runs at a
+time) gave a value for every bench at every crossing, and every judged figure met its limit, so no
+row was added. Run xr1, on the same design files, gave the same figures to the last digit. The
 cycle, the range margin and the pedestal are tightest at ss with wcs passives, as at the locked
-corners, the levels at ss with bcs passives and the hold margin at ff, 1.08 V, 85 C. At the crossing where the earliest CMPCLK meets the
-slowest settling (ff, 1.08 V, 85 C, bcs passives) CMPCLK rose 12.14 ns after CLK, while VTH settled
-to 2.5 mV in 10.29 ns after a half-range code step (dac bench, settle_ns), and the cycle bench
-decided its four cases right in 13.49 ns. At ff, 1.08 V, 0 C with bcs passives CMPCLK came 11.63 ns
-after CLK against 9.69 ns of DAC settling. The shortest compute phase, 7.29 ns at that crossing,
-left the units within 0.23 mV of their row level when the ramp began (pedestal bench, settle_mv),
-and the largest distance was 1.04 mV at ss, 1.08 V, 85 C with wcs passives.
+corners, the levels at ss with bcs passives and the hold margin at ff, 1.08 V, 85 C. At the
+crossing where the earliest CMPCLK meets the slowest settling (ff, 1.08 V, 85 C, bcs passives)
+CMPCLK rose 12.14 ns after CLK, while VTH settled to 2.5 mV in 10.29 ns after a half-range code
+step (dac bench, settle_ns), and the cycle bench decided its four cases right in 13.49 ns. At ff,
+1.08 V, 0 C with bcs passives CMPCLK came 11.63 ns after CLK against 9.69 ns of DAC settling. The
+shortest compute phase, 7.29 ns at that crossing, left the units within 0.23 mV of their row level
+when the ramp began (pedestal bench, settle_mv), and the largest distance was 1.04 mV at ss, 1.08
+V, 85 C with wcs passives.
 
 The comparator's offset without mismatch lies between -1.80 and -3.02 mV, most negative at the low
 common mode at ff, 1.08 V, 85 C with bcs passives. Because this systematic offset exceeds 2 mV, the
