@@ -1,11 +1,29 @@
 porcim compute array alone: 17 line levels, one share cycle each, driven as in the column
 
-* supplies and the reference, loaded by the threshold string (5.27 kOhm)
+* supplies and the reference, loaded by the threshold string's 64 units
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvref vref_pin 0 {vref}
-xrsrc vref_pin vref vss rppd w=0.5u l=1.67u b=0
-xrstring vref vss vss rppd w=0.5u l=9.9u b=0
+xrsrc vref_pin vref vss rppd w=1u l=3.6u b=0
+xstring7 vref s7 vss string_eighth
+xstring6 s7 s6 vss string_eighth
+xstring5 s6 s5 vss string_eighth
+xstring4 s5 s4 vss string_eighth
+xstring3 s4 s3 vss string_eighth
+xstring2 s3 s2 vss string_eighth
+xstring1 s2 s1 vss string_eighth
+xstring0 s1 vss vss string_eighth
+
+.subckt string_eighth top bottom vss
+xr7 top n6 vss rppd w=4u l=2u b=0
+xr6 n6 n5 vss rppd w=4u l=2u b=0
+xr5 n5 n4 vss rppd w=4u l=2u b=0
+xr4 n4 n3 vss rppd w=4u l=2u b=0
+xr3 n3 n2 vss rppd w=4u l=2u b=0
+xr2 n2 n1 vss rppd w=4u l=2u b=0
+xr1 n1 n0 vss rppd w=4u l=2u b=0
+xr0 n0 bottom vss rppd w=4u l=2u b=0
+.ends
 
 * row driver pull-up and pull-down of AL, then the bitcell read port holding a one
 .subckt row a d vref vdd vss
@@ -70,11 +88,41 @@ xrow13 a13 d13 vref vdd vss row
 xrow14 a14 d14 vref vdd vss row
 xrow15 a15 d15 vref vdd vss row
 
-* compute until 7 ns, CS ramp, reset off at 10.3 ns, share from 10.8 to 16.5 ns
-* the gate driver is a schematic leaf, which would leave this row unjudged on the extraction, so its
-* ramp stands in at 1.1 V/ns, its rate at tt in the pedestal bench (about 0.85 at ss and 1.3 at ff)
-vcs cs_src 0 pulse({vdd} 0 7n {vdd / 1.1 * 1e-9} 0.2n {10.5e-9 - vdd / 1.1 * 1e-9} 18n)
-xrcs cs_src cs vss rppd w=0.5u l=2u b=0
+* compute until 7 ns, CS ramp from the gate driver, reset off at 10.3 ns, share from 10.8 to 16.5 ns
+vcsf csf_src 0 pulse(0 {vdd} 7n 0.2n 0.2n 10.5n 18n)
+xrcsf csf_src csf vss rppd w=0.5u l=2u b=0
+xgate csf cs vdd vss gate_driver
+
+* the gate driver's schematic, copied device for device because this configuration judges the array alone
+* and a listed schematic leaf would leave its row met on the schematic only; tests/test_bench_copies.py
+* holds the copy to xschem/porcim_gdrv.sch
+.subckt gate_driver CSF CS VDD VSS
+XMI1P CSFB CSF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMI1N CSFB CSF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMI2P EN CSFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMI2N EN CSFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMBE RBT EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XRB RBT ND VSS rppd w=0.5u l=130u m=1 b=0
+XMB ND NB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+XMDS ND CSFB NB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMUP CS EN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XMSW CS EN X VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 m=1
+XMR X NB VSS VSS sg13_lv_nmos w=6u l=2u ng=1 m=1
+XMH CS HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMTP TD EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMTS TD EN net1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMTD net1 NB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 m=1
+XCTD TD VSS cap_cmim w=1.14u l=1.14u m=1
+XMHP1 net2 CSFB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMHP2 HOLD TD net2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XMHN1 HOLD CSFB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMHN2 HOLD TD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends
+
+* CS also drives the phase generator's CS-low detector, its pair device and two gates
+xdetpair vdd cs vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2
+xdetcs vdd cs vdd vdd sg13_lv_pmos w=1u l=0.13u
+xarmcs vss cs vss vss sg13_lv_nmos w=0.3u l=0.13u
 vrstl rstl_src 0 pulse({vdd} 0 10.3n 0.2n 0.2n 6.4n 18n)
 xrrstl rstl_src rstl vss rppd w=0.5u l=2u b=0
 vrun run_src 0 pulse({vdd} 0 10.8n 0.2n 0.2n 5.5n 18n)
@@ -94,7 +142,7 @@ xmpshb sh rstl_late sh_stack vdd sg13_lv_pmos w=1.5u l=0.13u
 xarray d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cl cs sh rstl vss porcim_carray
 xinput vss cl vss vdd sg13_lv_pmos w=16u l=0.3u ng=4
 
-.save v(cl) v(vref) v(cs) v(sh)
+.save v(cl) v(vref) v(cs) v(sh) v(csf)
 .tran 0.5n 324n
 
 .control

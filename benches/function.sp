@@ -16,7 +16,8 @@ asequencer [dout_d clk_d] [wen_d din_d th0_d th1_d th2_d th3_d th4_d th5_d a0_d 
 
 .save v(vdd) v(CLK) v(DOUT) v(xcol.cl) v(xcol.vth) v(xcol.cs) v(xcol.csf) v(xcol.sh) v(xcol.rstl) v(xcol.wlp) v(xcol.cmpclk)
 * a 0.2 ns step cap: trap without one stopped with timestep too small at the CS ramp's start at ss
-.tran 0.5n 2.9u 0 0.2n
+* the wrapper reports at 2520 ns
+.tran 0.5n 2.53u 0 0.2n
 
 .control
 run
@@ -44,7 +45,7 @@ print edge_wlp_rise_ns edge_wlp_fall_ns edge_csf_rise_ns edge_rstl_fall_ns edge_
 * DOUT must not cross mid-rail from 0.3 ns before a rise, the kit flip-flop's setup at 1.08 V, to 0.1 ns after it
 let late_decisions = 0
 let rise = 1
-while rise < 145
+while rise < 127
   let clock = -1
   meas tran clock when v(CLK)=$&half rise=$&rise
   if clock > 0

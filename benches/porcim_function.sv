@@ -75,7 +75,7 @@ module porcim_function (
     TH_IN = '0;
   end
 
-  // the test mode first, then a pattern written and read one row at a time
+  // the test mode first, then a pattern written in two cycles and read one row at a time
   always @(posedge CLK) begin
     cycle <= cycle + 1;
 
@@ -108,13 +108,14 @@ module porcim_function (
         end
       end
 
+      // the ones of the pattern in one cycle, its zeros in the next
       WRITING: begin
-        WLS_IN <= 16'd1 << count;
+        WLS_IN <= count == 0 ? PATTERN : ~PATTERN;
         WEN_IN <= 1'b1;
-        DIN_IN <= PATTERN[count];
+        DIN_IN <= count == 0;
         TH_IN  <= read_code;
         count  <= count + 1;
-        if (count == 15) begin
+        if (count == 1) begin
           count <= 0;
           step  <= READING;
         end
@@ -144,6 +145,7 @@ module porcim_function (
           $display("readback_errors = %0d", errors);
           $display("test_pass = %0d", test_pass);
           $display("ok = %0d", errors == 0 && test_pass);
+          $display("report_ns = %0.2f", $realtime);
           step <= FINISHED;
         end
       end

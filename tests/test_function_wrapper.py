@@ -16,3 +16,5 @@ def test_wrapper_sequence_passes_around_a_behavioural_column(tmp_path):
     assert [lines[f"c_{count}"] for count in (1, 8, 16)] == ["7", "26", "49"]
     # the deck takes the phase edges of the test mode's write from the CLK rise at 120 ns
     assert lines["first_write_ns"] == "120.05"
+    # the deck stops its transient at 2530 ns, so the report must come before
+    assert float(lines["report_ns"]) < 2530.0

@@ -3,7 +3,7 @@
 // behavioural column around the function testbench's wrapper, timed as the deck runs it
 module function_column;
 
-  localparam real STOP_NS = 2900.0;
+  localparam real STOP_NS = 2530.0;
 
   logic        clock = 1'b0;
   logic        decision;
