@@ -62,23 +62,25 @@ CS couples 0.011 fF and SH 0.016 fF into each T, against 0.17 fF of gate overlap
 
 `signoff run signoff/carray.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the carray testbench at every corner on the extracted array, and the planted fault. The last run signed off with no DRC error, 55 devices and 21 ports matched, and the levels below, in 10 s of wall time on 8 cores.
 
-The carray testbench (benches/carray.sp, scripts/carray.py) drives the array alone as in the column. Each D is pulled to vref_i or ground by a copy of the row driver's AL stage and the bitcell's read port (M7 with its gate at VDD, M8 off), vref_i comes from 0.5 V through 1 kOhm and is loaded by 5.27 kOhm, SH comes from the phase generator's NOR stage, and CL carries the comparator's input transistor (w 8 um, l 0.3 um) with its drain held low. CS falls at 1.1 V/ns through rppd at every corner, the gate driver's rate at tt in the pedestal testbench, because the gate driver is a schematic leaf and would leave the row unjudged on the extraction. One warm-up cycle is followed by counts 0 to 16 in cycles of 18 ns, and CL is sampled 0.25 ns before SH starts to fall.
+The carray testbench (benches/carray.sp, scripts/carray.py) drives the array alone as in the column. Each D is pulled to vref_i or ground by a copy of the row driver's AL stage and the bitcell's read port (M7 with its gate at VDD, M8 off). vref_i comes from 0.5 V through 1 kOhm and is loaded by the threshold string's 64 units (9.43 kOhm). CS comes from a copy of the gate driver, device for device, driven by CSF through rppd and loaded by the gates of the phase generator's CS-low detector. The gate driver is a schematic leaf, and listed as one it would leave the row met on the schematic only, so tests/test_bench_copies.py holds the copy equal to xschem/porcim_gdrv.sch instead. SH comes from the phase generator's NOR stage, and CL carries the comparator's input transistor (w 16 um, l 0.3 um) with its drain held low. One warm-up cycle is followed by counts 0 to 16 in cycles of 18 ns, and CL is sampled 0.25 ns before SH starts to fall.
+
+Levels of the array alone (extracted, `signoff run signoff/carray.toml`, run carray1):
 
 | corner | inl (LSB) | step (mV) | level at count 0 (mV) |
 |---|---|---|---|
-| tt | 0.0135 | 22.88 | 33.5 |
-| ss | 0.0159 | 23.44 | 21.0 |
-| ff | 0.0131 | 22.19 | 49.9 |
-| sf | 0.0145 | 23.09 | 25.2 |
-| fs | 0.0126 | 23.06 | 28.8 |
+| tt | 0.0341 | 24.05 | 35.9 |
+| ss | 0.0248 | 24.55 | 24.9 |
+| ff | 0.0243 | 23.44 | 50.0 |
+| sf | 0.0196 | 24.20 | 28.9 |
+| fs | 0.0213 | 24.11 | 33.1 |
 
-vref_i settled at 0.418 V at every corner. Magic reports 110.7 fF of wiring in all (CELL.wiring_fF).
+vref_i settled within 1 mV of 0.450 V at every corner. Against the earlier testbench, which loaded vref_i with 5.27 kOhm and let CS fall at a fixed 1.1 V/ns, level 0 lies 0.1 to 4.3 mV higher and the largest distance from the fit rose from 0.0135 to 0.0341 LSB at tt. Magic reports 110.7 fF of wiring in all (CELL.wiring_fF).
 
 scripts/layout_rules.py measures LU.b and the wide-line spacings on the GDS and found no violation. The fault tests/faults/layout_missing_via.patch leaves out the via between the share switch's drain riser and the CL bus, and LVS reports the eighteen drains unconnected.
 
 ### Not run
 
-The column's benches (levels, pedestal, cycle) have not been run on the extracted array, because signoff/porcim.toml still simulates the schematic with the wire estimates. The testbench uses neither the gate driver's own ramp, which is slower at ss (about 0.85 V/ns) and faster at ff (about 1.3 V/ns), nor the whole comparator, and no mismatch was simulated. The level at count 0 (21 to 50 mV) was not traced to its sources. Wire resistance was not extracted.
+The testbench uses copies of the row driver's AL stage, the bitcell's read port and the gate driver, not the whole column, and no mismatch was simulated in it. The column's benches run on the extracted array (signoff/porcim.toml lists it with its layout). Wire resistance was not extracted.
 
 ## Hand calculations
 
