@@ -145,7 +145,6 @@ module porcim_function (
           $display("readback_errors = %0d", errors);
           $display("test_pass = %0d", test_pass);
           $display("ok = %0d", errors == 0 && test_pass);
-          $display("report_ns = %0.2f", $realtime);
           step <= FINISHED;
         end
       end

@@ -40,6 +40,12 @@ module function_column;
     if (write_enable === 1'b1 && first_write_ns < 0) first_write_ns = $realtime - 1.0;
   end
 
+  // the moment the wrapper has printed its figures
+  initial begin
+    wait (wrapper.step == wrapper.FINISHED);
+    $display("report_ns = %0.2f", $realtime);
+  end
+
   initial begin
     #(STOP_NS);
     $display("first_write_ns = %0.2f", first_write_ns);
