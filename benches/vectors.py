@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Types out the column's input vectors (benches/*.vec) and the bench drive around the column
-(benches/column_drive.spice), which every whole-column bench includes.
+"""Types out the column's input vectors (benches/*.vec), the bench drive around the column
+(benches/column_drive.spice), which every other whole-column bench includes, and the energy
+bench's drive through the kit's cells (benches/energy_drive.spice).
 
 Each line is one cycle of the 50 MHz clock: the inputs change 0.5 ns after the CLK rise,
 as the sequencer's registers would drive them. Columns: A0..A15 WLS0..WLS15 WEN DIN TH0..TH5.
@@ -54,7 +55,7 @@ def pedestal():
 
 
 def energy():
-    """An idle cycle, all rows written with ones, then seventeen operations, then the same without the write.
+    """An idle cycle, all rows written with ones, seventeen operations, the same without the write, then full activity.
 
     Each operation writes one row so that its cell flips, moves to a new code (the first two swing
     between codes 63 and 0) and drives a new set of activations, drawn with a fixed seed.
@@ -71,6 +72,20 @@ def energy():
         cycles.append(cycle(write_rows=(row,), din=din, code=code, active=active))
     for code, active in operations:
         cycles.append(cycle(code=code, active=active))
+    return cycles + full_activity()
+
+
+def full_activity():
+    """Two setup cycles, then four operations at full activity.
+
+    The setup leaves every row at one but row 0, the code at 0 and every activation off. Each
+    operation then flips row 0, steps the code between 0 and 63 and toggles all sixteen
+    activations, so that every weight is 1 in the cycles with every activation on.
+    """
+    cycles = [cycle(write_rows=range(16), din=1, code=0, active=()), cycle(write_rows=(0,), din=0, code=0, active=())]
+    for _ in range(2):
+        cycles.append(cycle(write_rows=(0,), din=1, code=63, active=range(16)))
+        cycles.append(cycle(write_rows=(0,), din=0, code=0, active=()))
     return cycles
 
 
@@ -140,6 +155,47 @@ def drive():
     return "\n".join(lines) + "\n"
 
 
+def energy_drive():
+    """Every input pin and CLK from the kit's inverter on the integrated supply, fed by ideal edges."""
+    digital = " ".join(f"{pin.lower()}_d" for pin in PINS)
+    bridged = " ".join(f"{pin.lower()}_b" for pin in PINS)
+    lines = [
+        "* energy bench drive around the column, typed out by benches/vectors.py",
+        ".include ../netlist/porcim_column.spice",
+        ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        "",
+        "* supply and reference",
+        "vdd vdd 0 {vdd}",
+        "vref vref_src 0 {vref}",
+        "xsource vref_src VREF 0 rppd w=1u l=3.6u",
+        "",
+        "* clock, 50 MHz, inverted into the last inverter of its tree",
+        "vclk clk_b 0 pulse({vdd} 0 0 100p 100p 9.9n 20n)",
+        "xdclk CLK clk_b vdd 0 sg13g2_inv_1",
+        "",
+        "* register outputs, the flip-flop's own output inverter on each pin",
+        "* the bridges feed the inverters' inputs with inverted levels, outside the integrated supply",
+        ".model register_stage dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=200p t_fall=200p)",
+        f"abridge [{digital}] [{bridged}] register_stage",
+    ]
+    lines += [f"xd{pin.lower()} {pin} {pin.lower()}_b vdd 0 sg13g2_inv_1" for pin in PINS]
+    lines += [
+        "",
+        "* column",
+        f"xcol vdd 0 VREF CLK {' '.join(PINS)} DOUT porcim_column",
+        "",
+        "* latches at their idle state, so that the operating point starts the same way",
+        ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
+        ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
+        "",
+        "* DOUT into a register input",
+        "xload_n dout_b DOUT 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+        "xload_p dout_b DOUT vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
+        "xload_c dout_b 0 cparasitic c=2f",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def text(cycles, title):
     lines = [f"* {title}, typed out by benches/vectors.py"]
     for index, inputs in enumerate(cycles):
@@ -151,7 +207,8 @@ def text(cycles, title):
 if __name__ == "__main__":
     (FOLDER / "levels.vec").write_text(text(levels(), "levels"))
     (FOLDER / "history.vec").write_text(text(history(), "levels after count 0 and after count 16"))
-    (FOLDER / "energy.vec").write_text(text(energy(), "energy, with the write and then without"))
+    (FOLDER / "energy.vec").write_text(text(energy(), "energy, with the write, without it and at full activity"))
     (FOLDER / "pedestal.vec").write_text(text(pedestal(), "pedestal"))
     (FOLDER / "write_skew.vec").write_text(timed_text(write_skew(), "write with DIN early and the old WLS late"))
     (FOLDER / "column_drive.spice").write_text(drive())
+    (FOLDER / "energy_drive.spice").write_text(energy_drive())
