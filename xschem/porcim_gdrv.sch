@@ -7,12 +7,12 @@ E {}
 T {input buffer} 40 -80 0 0 0.2 0.2 {}
 T {drives the pull-up and the ramp switch} 290 -80 0 0 0.2 0.2 {}
 T {drop well below the rb drop} 330 -260 0 0 0.2 0.2 {}
-T {sets the ramp current, 130 um from the ramp sweep in the column} 190 -130 0 0 0.2 0.2 {}
+T {230 um: the ramp of the 130 um sweep point at half the bias current} 190 -130 0 0 0.2 0.2 {}
 T {long l: mirror reference, low vdsat} 330 90 0 0 0.2 0.2 {}
 T {samples nb, opens at the csf rise} 560 -190 0 0 0.2 0.2 {}
 T {wide: cs rises in about 0.2 ns} 890 -230 0 0 0.2 0.2 {}
 T {narrow: keeps the ramp rate of the rc-held design} 890 -50 0 0 0.2 0.2 {}
-T {6x mirror: ramp current into cs} 890 120 0 0 0.2 0.2 {}
+T {12x mirror: ramp current into cs} 890 120 0 0 0.2 0.2 {}
 T {holds cs low after the ramp} 1090 20 0 0 0.2 0.2 {}
 T {precharges the timer while cs is high} 1390 -250 0 0 0.2 0.2 {}
 T {starts the timer with the ramp} 1040 -70 0 0 0.2 0.2 {}
@@ -108,9 +108,9 @@ C {lab_pin.sym} 270 -50 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 270 50 0 1 {name=l8 lab=VSS}
 C {iopin.sym} -120 0 0 1 {name=l9 lab=CSF}
 C {lab_wire.sym} 120 0 0 0 {name=l10 lab=CSFB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MBE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 520 -120 0 0 {name=RB w=0.5u l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MBE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 -120 0 0 {name=RB w=0.5u l=230u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MB l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 3 1 {name=MDS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 520 -160 0 1 {name=l11 lab=RBT}
 C {lab_wire.sym} 540 -60 1 0 {name=l12 lab=ND}

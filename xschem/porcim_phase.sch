@@ -20,6 +20,7 @@ T {wlp start timer} 1820 140 0 0 0.2 0.2 {}
 T {weak, trips low on the slow ramp} 1920 -190 0 0 0.2 0.2 {}
 T {start slicer} 1940 150 0 0 0.2 0.2 {}
 T {feedback, one clean edge from the slow ramp} 2140 -190 0 0 0.2 0.2 {}
+T {cuts the feedback at the run end, so mnstart resets write_on without a fight} 2240 -310 0 0 0.2 0.2 {}
 T {small} 2300 -80 0 0 0.2 0.2 {}
 T {wlp width, about 1.6 ns at ss, 3 segments of 30 um} 2400 200 0 0 0.2 0.2 {}
 T {wlp width timer} 2540 140 0 0 0.2 0.2 {}
@@ -138,6 +139,9 @@ N 2000 -90 2000 -110 {}
 N 2000 90 2000 110 {}
 N 2120 -30 2120 0 {}
 N 2120 -90 2120 -110 {}
+N 2220 -270 2220 -250 {}
+N 2180 -300 2160 -300 {}
+N 2220 -330 2220 -350 {}
 N 2280 -20 2280 20 {}
 N 2240 -50 2220 -50 {}
 N 2220 -50 2220 50 {}
@@ -420,7 +424,12 @@ C {lab_pin.sym} 2000 110 3 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 2000 -60 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 2000 60 0 1 {name=l59 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -60 0 0 {name=MPSNAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -110 1 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 2120 -110 1 0 {name=l60 lab=snap_supply}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MPSNAPEN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2160 -300 0 0 {name=l300 lab=write_gate}
+C {lab_pin.sym} 2220 -350 1 0 {name=l301 lab=VDD}
+C {lab_pin.sym} 2220 -300 0 1 {name=l302 lab=VDD}
+C {lab_pin.sym} 2220 -250 3 0 {name=l303 lab=snap_supply}
 C {lab_pin.sym} 2120 -60 0 1 {name=l61 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -50 0 0 {name=MPWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 50 0 0 {name=MNWRITEON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -450,8 +459,8 @@ C {lab_pin.sym} 2720 40 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 2720 120 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2660 -60 0 0 {name=l80 lab=write_on}
 C {lab_wire.sym} 2600 0 3 0 {name=l81 lab=write_stop}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -50 0 0 {name=MPWLP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 50 0 0 {name=MNWLP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -50 0 0 {name=MPWLP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 50 0 0 {name=MNWLP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 -100 1 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 3000 100 3 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 3000 -50 0 1 {name=l84 lab=VDD}

@@ -8,7 +8,7 @@ T {drives the pull-down and the next inverter} 40 -80 0 0 0.2 0.2 {}
 T {drives the 1 um2 pull-up gate} 340 -80 0 0 0.2 0.2 {}
 T {long l passes vref at ss and sf, about 6 kohm} 690 -100 0 0 0.2 0.2 {}
 T {passes ground only, minimum l} 690 90 0 0 0.2 0.2 {}
-T {row select, small} 270 310 0 0 0.2 0.2 {}
+T {row select, small: wlp drives sixteen of them} 270 310 0 0 0.2 0.2 {}
 T {two access gates and the row wire} 440 320 0 0 0.2 0.2 {}
 N 20 -20 20 20 {}
 N -20 -50 -40 -50 {}
@@ -82,10 +82,10 @@ C {lab_pin.sym} 620 110 3 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 620 -60 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 620 60 0 1 {name=l15 lab=VSS}
 C {iopin.sym} 760 0 0 0 {name=l16 lab=AL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=MPWLSELA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 340 0 0 {name=MPWLSELB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MNWLSELA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=MNWLSELB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=MPWLSELA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 340 0 0 {name=MPWLSELB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MNWLSELA l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=MNWLSELB l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 290 1 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 120 340 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 220 290 1 0 {name=l19 lab=VDD}
