@@ -38,6 +38,79 @@ and a small bow. It also keeps the first level well above tap 0.
 | level 16 | 404.9 mV |
 | largest distance from the fit | 0.010 LSB |
 
+## Energy
+
+The energy bench (benches/energy.sp) integrates the supply and the reference source over seventeen
+operations. Each writes a row so that its cell flips, moves the code (the first two between 63
+and 0) and drives a new set of activations drawn with a fixed seed, and energy_pj is their mean.
+The bench drive (benches/energy_drive.spice) feeds every input pin and CLK through the kit's
+sg13g2_inv_1, the output stage of the sequencer's sg13g2_dfrbp_1, from the integrated supply, so
+the pins and the drivers' own junctions are counted. The ideal sources that feed the inverters'
+inputs are not. The bench also prints the same seventeen operations without the write
+(energy_nowrite_pj) and four operations at full activity (energy_max_pj), which no row gates.
+Each of the four flips the cell of row 0, steps the code between 0 and 63 and toggles all
+sixteen activations, with every other row at 1, so every weight is 1 in the cycles with every
+activation on.
+
+| step | energy_pj | energy_nowrite_pj | energy_max_pj | run |
+|---|---|---|---|---|
+| pins through 1 kOhm rppd from ideal sources | 1.974 | 1.719 | | en_base |
+| pins and CLK through sg13g2_buf_1 | 2.115 | 1.846 | 2.457 | en_pins |
+| pins and CLK through sg13g2_inv_1 | 2.057 | 1.796 | 2.374 | en_inv |
+| write slicer, gate driver bias, DAC mux and decoders, 10.3 kOhm string | 1.784 | 1.561 | 2.058 | en_c1 |
+| row select gates, DAC group drivers | 1.759 | 1.554 | 2.035 | en_c2 |
+| WLP buffer, DAC code inverters, gate driver bias enable | 1.746 | 1.544 | 2.021 | en_c3 |
+
+Every figure comes from the schematic leaves with the extracted array at tt (signoff sim). The
+buffer's first stage made the first drive 0.06 pJ dearer than the flip-flop's output stage that
+it stands for, so the inverter was kept. The bench now runs 840 ns, and run en_c3 took 4.4 minutes on one
+core with a second run on the machine.
+
+The split below comes from scratch copies of the energy deck with every block, and groups inside
+the phase generator, the gate driver and the DAC, on supplies of their own. The first column is the
+deck of en_pins with its pins left out, the second that of en_c3. The string is counted at the
+0.5 V source, and the remaining reference charge goes to the units.
+
+| block (pJ per operation, tt, with the write) | before | after |
+|---|---|---|
+| comparator | 0.249 | 0.249 |
+| phase generator | 0.551 | 0.493 |
+| of it, write timers and WLP | 0.219 | 0.161 |
+| gate driver | 0.248 | 0.210 |
+| of it, bias leg | 0.106 | 0.070 |
+| DAC decoders and select lines | 0.310 | 0.146 |
+| threshold string | 0.491 | 0.456 |
+| reference into the units | 0.023 | 0.023 |
+| row and write drivers, bitcells, DOUT load | 0.105 | 0.104 |
+| input pins and CLK | | 0.067 |
+| total | | 1.747 |
+
+The phase generator's write slicer no longer fights its own feedback when the run ends, the gate
+driver runs its bias at half the current into a mirror of twice the ratio, and the DAC's first
+level has a third of its gate area on the select lines (see their notes). The string was lengthened
+only as far as the faster mux allows, so the DAC settles as before. The row drivers' select NAND and
+the WLP buffer were made smaller, which takes 0.017 pJ off the WLP line.
+
+The rows that the changes touch were run once after the last change (signoff sim, schematic
+leaves and the extracted array), against the figures of the README (CI run C3).
+
+| row | limit | before | after | corner | run |
+|---|---|---|---|---|---|
+| energy | at most 2 pJ | 1.974 pJ, 2.057 pJ with the pins | 1.746 pJ | tt | en_c3 |
+| levels | at most 0.25 LSB | 0.011 LSB worst (fs) | 0.0112 LSB, 0.0082 LSB | ff, ss | lev_ff, lev_ss |
+| range_margin | at least 2 codes | 3.27 codes | 5.01 codes, 3.23 codes | ff, ss | lev_ff, lev_ss |
+| pedestal | at most 0.25 LSB | 0.181 LSB (ff 0.064) | 0.185 LSB (ff 0.052) | ss | ped_ss, ped_ff |
+| dac_monotonic | 1 | 1 | 1 (no mismatch) | ss | dac_ss |
+| cycle | at most 20 ns | 17.72 ns | 17.72 ns at 0 C, 17.62 ns at 85 C | ss | cyc_ss |
+| write_skew | 1 | 1 | 1, WLP 1.27 ns after CLK | ff | skew_ff |
+
+The phase bench at tt (run phase_tt_c3) gives CMPCLK 12.78 ns after CLK and puts 0.523 pJ in
+the phase generator with a write and 0.203 pJ in the gate driver. The DAC's 0 to 32 step settles
+in 13.01 ns at ss, 0 C (12.89 ns before), and in 13.89 ns at ss, 85 C (13.72 ns before, runs dac_ss
+and dac_ss85). The 0.2 LSB pedestal margin kept for the other leaves' extraction still
+holds at ss. The mismatch rows, the function bench, the history bench and the other corners were
+not run after the change.
+
 ## Design failures
 
 **Comparator kick-back on a floating line.** In the cycle bench at tt the decision stayed high
@@ -53,18 +126,14 @@ crowbar current), 0.49 pJ in the gate driver (hold timer and bias leg), 0.8 pJ i
 string and 0.1 pJ in the comparator. The phase generator was rebuilt around one distributed rppd
 line and a capacitive detector reference, and the gate driver samples its bias and times its hold
 with a small replica (see their notes), which gave 1.448 pJ. That bench never wrote a row or
-changed the code. Run as the specification's cycle (each operation writes a row so that its cell
-flips, moves to a new code, the first two between 63 and 0, and drives new activations) it gave
-2.06 pJ. Longer string units (7.89 kOhm) brought it to 1.897 pJ, the retimed phase generator to
-1.933 pJ, and the two-stage comparator, first sized for the offset alone, back up to 2.115 pJ
-(CI run of that commit). With the comparator's latch inputs at w 2 um and 9.43 kOhm in the string
-the bench gives 1.973 pJ with the write and 1.720 pJ without (run en_final, tt, schematic leaves
-and the extracted array). With the comparator, the phase generator and the DAC on supplies of
-their own, the same operation splits into 0.25 pJ in the comparator, 0.55 pJ in the phase
-generator and 0.31 pJ in the DAC's decoders and select lines (scratch copy of the energy deck).
-The reference source delivers about 0.48 pJ (0.5 V times the string's 48 uA over 20 ns), which
-leaves about 0.39 pJ for the gate driver, the row and write drivers and the bitcells. The row is met by 1.3 %, so the wiring of the leaves, which is not
-extracted, has no margin left in it.
+changed the code. Run as the specification's cycle it gave 2.06 pJ, and longer string units, the
+retimed phase generator and the two-stage comparator brought it to 1.973 pJ (see Energy).
+
+**Pins left out of the energy.** The energy bench drove the 40 inputs and CLK from ideal sources
+through 1 kOhm rppd, so the charge of the pins came from outside the integrated supply. A run
+with a meter at each pin put 0.056 pJ there, and the row was met by 1.3 % only without it. With
+every pin and CLK driven by the kit's inverter from the integrated supply the bench gave 2.057 pJ
+(run en_inv), over the limit. The circuit changes in Energy brought it back to 1.746 pJ.
 
 **Bench cost.** A PSP transistor costs about 10 us of ngspice time per Newton iteration, so a
 20 ns cycle of the whole column (about 750 transistors) costs about 8 s at tt on one core. A

@@ -22,11 +22,11 @@ The schematic (xschem/porcim_gdrv.sch) is drawn with wires and a symbol, from th
 | MI1P, MI1N | 0.6/0.13 um, 0.3/0.13 um | input inverter, restores the phase generator's edge |
 | MI2P, MI2N | 1/0.13 um, 0.5/0.13 um | drives the pull-up, the ramp switch and the timer |
 | MUP | 3/0.13 um | CS rises in about 0.3 ns |
-| MBE | 2/0.13 um | enables the bias while CS is high, drop well below that of RB |
-| RB | rppd 0.5 um by 130 um, about 67 kOhm | sets the bias current, about 10 uA at tt by hand |
-| MB | 1/2 um | long diode, low saturation voltage and good matching |
+| MBE | 1/0.13 um | enables the bias while CS is high, drop well below that of RB |
+| RB | rppd 0.5 um by 230 um, about 118 kOhm | sets the bias current, about 5 uA at tt by hand |
+| MB | 0.5/2 um | long diode, low saturation voltage |
 | MDS | 0.6/0.13 um | samples the mirror gate, opens at the CSF rise |
-| MR | 6/2 um | six times the bias current into CS |
+| MR | 6/2 um | twelve times the bias current into CS |
 | MSW | 0.65/0.13 um | ramp switch between CS and the mirror |
 | MTP, MTS, MTD, CTD | 0.3/0.13, 0.3/0.13, 0.3/2 um, cap_cmim 1.14 by 1.14 um | hold timer, a 1/20 replica of the ramp, about 1.3 ns after CS reaches 50 mV at tt |
 | MHP1, MHP2, MHN1, MHN2 | 0.3/0.13, 0.3/0.5, 0.3/0.13, 0.3/0.13 um | NOR of the inverted CSF and the timer |
@@ -62,7 +62,7 @@ The testbench showed two effects beyond eq. 8. The units opening at vref return 
 | ff | 260 | 0.845 | 1.45 | -25.93 | -20.34 | 0.202 |
 | ff | 380 | 0.664 | 1.81 | -24.58 | -17.39 | 0.260 |
 
-At the same RB the ramp is 18 to 27 % slower than on the first, unloaded bench, with the detector on CS and the string on vref_i. The two curves cross near RB = 210 um at about 0.16 LSB. RB = 130 um was chosen instead, because it leaves ss at 0.178 LSB, inside the 0.2 LSB margin, and turns off 0.15 ns sooner at ss, where the cycle is tightest. One resistor therefore serves both corners, and no tracking bias was needed.
+At the same RB the ramp is 18 to 27 % slower than on the first, unloaded bench, with the detector on CS and the string on vref_i. The two curves cross near RB = 210 um at about 0.16 LSB. RB = 130 um was chosen instead, because it leaves ss at 0.178 LSB, inside the 0.2 LSB margin, and turns off 0.15 ns sooner at ss, where the cycle is tightest. One resistor therefore serves both corners, and no tracking bias was needed. The sweep was made with MB at 1/2 um. MB is now 0.5/2 um with RB at 230 um, which gives the ramp of RB = 130 um at half the bias current (see Energy).
 
 ## Results
 
@@ -81,6 +81,22 @@ Every corner meets the 0.25 LSB limit and the 0.2 LSB margin kept for the extrac
 other leaves, and only ff meets the 0.1 LSB target. The turn-off takes under 2.2 ns at every
 corner.
 
+## Energy
+
+The bias leg conducts while CS is high, about 8 ns at tt, and took 0.106 pJ per operation of the
+gate driver's 0.248 pJ in the energy bench at tt. Halving MB's width and nearly doubling RB keep
+the mirror gate's voltage and so the ramp, at half the bias current. RB = 230 um matched the CS
+fall of RB = 130 um with the former MB to within 7 ps at tt and ff and made it 25 ps faster at ss
+(phase bench deck with a 20 ps step, scratch). MBE was narrowed to 1 um with the smaller current.
+The bias leg now takes 0.070 pJ and the block 0.210 pJ per operation (scratch copy of run en_c3,
+see the column note). The phase bench at tt gives 0.203 pJ a cycle (run phase_tt_c3). The pedestal
+bench gives 0.185 LSB at ss (0.657 V/ns, turn-off 2.14 ns) and 0.052 LSB at ff (1.234 V/ns, turn-off
+1.07 ns), against 0.181 and 0.064 LSB in C2 (runs ped_ss and ped_ff, schematic leaves and the
+extracted array). The other corners were not run.
+
+MB's area is halved, so the ramp current's mismatch grows by about the square root of two. No
+mismatch run of the pedestal was made, before or after.
+
 ## Design failures
 
 The first ramps, near the eq. 8 rate for ss and run with scratch stand-ins for the bitcell and row driver, left a pedestal of about -0.25 LSB at tt and -0.47 LSB at ff, because the overlap term and the vref_i dip were not cancelled. Raising the current moved ss and ff to opposite sides of zero and placed both under the limit.
@@ -89,9 +105,11 @@ The first timer (10 kOhm and 55 fF) enabled the hold 0.9 ns after the fall began
 
 The bias resistor first conducted all cycle, and with the earlier timer's 10 x 10 um cap_cmim the block spent about 0.49 pJ a cycle at tt. Sampling the mirror gate and the small replica timer brought it to 0.20 pJ (phase bench).
 
+A quarter of the bias current (RB 520 um, MB 0.25/2 um) left the sampled mirror gate short of its level at the end of the compute phase. CS reached 50 mV 0.35 ns later at tt and ff, and at ss the phase bench lost its SH rise (phase bench deck with a 20 ps step, scratch). The bias was halved instead.
+
 ## Planted faults
 
-tests/faults/gdrv_mirror_length.patch draws the ramp mirror MR at the minimum length of 0.13 um instead of 2 um. signoff applies it to a copy, remakes the netlists and runs the pedestal row, which must fail. It was caught at fs (0.285 LSB). A second slip, the bias resistor entered as 13 um instead of 130 um (tests/faults/gdrv_bias_typo.patch), is not caught: the pedestal reached 0.199 LSB at ss, under the 0.25 LSB limit. The ramp rate under this slip was not measured. The patch is kept as a listed miss and is not in the configuration.
+tests/faults/gdrv_mirror_length.patch draws the ramp mirror MR at the minimum length of 0.13 um instead of 2 um. signoff applies it to a copy, remakes the netlists and runs the pedestal row, which must fail. It was caught at fs (0.285 LSB). The mirror fault was run again at fs with the half-current bias and failed the row with 0.311 LSB (run fault_mirror_fs, a patched copy of the project). A second slip, the bias resistor entered as 13 um instead of 130 um (tests/faults/gdrv_bias_typo.patch), is not caught: the pedestal reached 0.199 LSB at ss, under the 0.25 LSB limit. The ramp rate under this slip was not measured. The patch is kept as a listed miss and is not in the configuration. It was written against RB = 130 um and no longer applies to the schematic.
 
 ## Not run
 

@@ -4,7 +4,7 @@
 
 Every phase is timed from the CLK rise. CLK and a slow inverted copy of it (a 2 um long NMOS) form a short set pulse that sets the run latch. While run is high:
 
-- a NAND of run and WEN starts the write timer, an rppd of 85 um into a 3 x 3 um cap_cmim with a slicer that snaps through a feedback PMOS. A second timer of the same kind (90 um) ends the pulse, and a NAND of the two gives WLP. WLP only pulses when WEN is high.
+- a NAND of run and WEN starts the write timer, an rppd of 85 um into a 3 x 3 um cap_cmim with a slicer that snaps through a feedback PMOS. The feedback PMOS (MPSNAP) draws from VDD through a PMOS gated by the NAND's output (MPSNAPEN), so it lets go when the run ends and the slicer's NMOS resets write_on without a fight. A second timer of the same kind (90 um) ends the pulse, and a NAND of the two gives WLP. WLP only pulses when WEN is high.
 - an inverter drives the compute timer, a single rppd of 0.5 x 560 um with no capacitor: its own distributed capacitance sets the delay. The far end of the line clears the run latch, which ends the compute phase.
 
 RSTL is the arm latch, set when run rises and cleared by the CS-low detector. CSF is a NAND of RSTL and run, so CS rises after the line reset begins and falls through gdrv once run falls. SH is a NOR of run and a copy of RSTL delayed by two inverters, so SH rises a fixed delay after RSTL has fallen and falls at once with the next run. CMPCLK is a NOR of run and the share timer's end (RSTL through a 260 um rppd), buffered by two inverters, and it falls at the next CLK rise.
@@ -181,11 +181,17 @@ The run latch has no reset. At power-up it can start anywhere between its states
 
 The phase bench integrates the current of the phase and gdrv supplies over one cycle (1.2 V at tt): phase 0.33 pJ and gdrv 0.24 pJ in a cycle without a write, phase 0.56 pJ in one with a write. With a 20 ps step the phase supply takes 0.332 pJ at tt without a write, against 0.298 pJ before. Variants with one change each put about 0.02 pJ of the rise in the detector and about 0.01 pJ in the wider SH gate. The energy bench gave 1.933 pJ at tt, against 1.897 pJ before, both with the StrongARM comparator and the 7.89 kOhm string (the column note has the present figure). With the phase generator on its own supply the energy bench puts 0.55 pJ per operation in it, with the write.
 
+The write timers took 0.142 pJ of a write cycle at tt (phase bench deck with a 20 ps step and the groups of the block on supplies of their own, scratch). When the run ends, the NAND's output rises and the start timer's capacitor charges slowly, so MNSTART turned on along that ramp while MPSNAP still held write_on high, and the two fought for about 2 ns. MPSNAPEN (0.6 / 0.13 um) now cuts the feedback's supply as soon as the NAND's output rises, which brings the write timers to 0.101 pJ. The start slicer still snaps through it while the pulse is being timed, and WLP rises 13 ps later at tt and ff and 20 ps later at ss (20 ps step). The WLP buffer was made smaller (p 1.2 um, n 0.6 um, from 1.6 and 0.8 um) after the row drivers' select gates were halved. With both changes the phase bench at tt puts 0.523 pJ in the block in a cycle with a write and 0.330 pJ in one without, and 0.203 pJ in the gate driver (run phase_tt_c3). The energy bench puts 0.493 pJ per operation in the block, of which 0.098 pJ in the write timers and 0.063 pJ in the WLP buffer (scratch copy of run en_c3, see the column note).
+
+With the same print step the phase bench gives WLP from 1.44 to 2.55 ns after CLK at tt, 1.91 to 3.42 ns at ss and 1.30 to 2.15 ns at ff (runs phase_tt_c3, phase_ss_c3, phase_ff_c3), and the write_skew row takes WLP 1.27 ns after CLK at ff (run skew_ff). In the phase bench deck with a 20 ps step, the feedback's enable and the gate driver's half-current bias together moved the RSTL fall and the CMPCLK rise by 0 ns at tt, 32 ps earlier at ss and 8 ps later at ff (scratch).
+
 ## Design failures
 
 The first phase generator ran a chain of five cap_cmim timers and a CS-low detector with a VDD/26 divider and a second gain stage. It met its edges, but it spent 1.48 pJ a cycle at tt, most of it in the timers' capacitors and the divider, and the column's energy was 2.79 pJ against a limit of 2 pJ. The present block keeps the run latch and the detector pair and replaces the rest: one distributed rppd line for the compute phase, two small write timers, and a capacitive kick as the detector's reference.
 
 The share timer first had a snap feedback, an NMOS from its end node to ground gated by CMPCLK. The loop was regenerative on a node of a few femtofarads, and ngspice stopped with "timestep too small" at that CMPCLK edge in a function run at tt and in an ss, 85 C mismatch sample of the levels bench. Without the feedback the same sample runs through, with CMPCLK rising within 0.1 ns of its time with the snap and with the same 1.2 ns rise time, so the NMOS was removed. The present CMPCLK buffer has no feedback.
+
+MPSNAPEN was first drawn on the route of write_on_b to MPSNAP's gate, which joined that gate and MPSNAPEN's body to write_gate. The netlist was compared device by device with the one before, and the PMOS now sits clear of the route with its own labels.
 
 The first netlist named the internal stack node of the set gate as its output, which shorted the gate and made the run latch follow the CLK fall. Internal stack nodes now carry their own names.
 
