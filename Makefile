@@ -3,7 +3,7 @@ export PDK ?= ihp-sg13g2
 
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/porcim_*.sch))
 NETLISTS := $(LEAVES:%=build/%.spice)
-GENERATED := benches/column_drive.spice benches/*.vec
+GENERATED := benches/column_drive.spice benches/energy_drive.spice benches/*.vec
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 TRANSFER := build/signoff/porcim.sim.levels/spec/levels/tt
 

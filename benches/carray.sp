@@ -1,6 +1,6 @@
 porcim compute array alone: 17 line levels, one share cycle each, driven as in the column
 
-* supplies and the reference, loaded by the threshold string's 64 units
+* supplies and the reference, loaded by the threshold string's 64 units (10.3 kOhm)
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvref vref_pin 0 {vref}
@@ -15,14 +15,14 @@ xstring1 s2 s1 vss string_eighth
 xstring0 s1 vss vss string_eighth
 
 .subckt string_eighth top bottom vss
-xr7 top n6 vss rppd w=4u l=2u b=0
-xr6 n6 n5 vss rppd w=4u l=2u b=0
-xr5 n5 n4 vss rppd w=4u l=2u b=0
-xr4 n4 n3 vss rppd w=4u l=2u b=0
-xr3 n3 n2 vss rppd w=4u l=2u b=0
-xr2 n2 n1 vss rppd w=4u l=2u b=0
-xr1 n1 n0 vss rppd w=4u l=2u b=0
-xr0 n0 bottom vss rppd w=4u l=2u b=0
+xr7 top n6 vss rppd w=4u l=2.2u b=0
+xr6 n6 n5 vss rppd w=4u l=2.2u b=0
+xr5 n5 n4 vss rppd w=4u l=2.2u b=0
+xr4 n4 n3 vss rppd w=4u l=2.2u b=0
+xr3 n3 n2 vss rppd w=4u l=2.2u b=0
+xr2 n2 n1 vss rppd w=4u l=2.2u b=0
+xr1 n1 n0 vss rppd w=4u l=2.2u b=0
+xr0 n0 bottom vss rppd w=4u l=2.2u b=0
 .ends
 
 * row driver pull-up and pull-down of AL, then the bitcell read port holding a one
@@ -101,9 +101,9 @@ XMI1P CSFB CSF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMI1N CSFB CSF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMI2P EN CSFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMI2N EN CSFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMBE RBT EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XRB RBT ND VSS rppd w=0.5u l=130u m=1 b=0
-XMB ND NB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+XMBE RBT EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XRB RBT ND VSS rppd w=0.5u l=230u m=1 b=0
+XMB ND NB VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 m=1
 XMDS ND CSFB NB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMUP CS EN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 XMSW CS EN X VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 m=1

@@ -8,10 +8,10 @@ vdd vdd 0 {vdd}
 
 * rppd: one threshold string unit into 1 pF, its low-frequency density against 4kTR of a copy at 0.25 V
 vstring string_in 0 dc 0 ac 1
-xunit string_in string_out 0 rppd w=4u l=2u b=0
+xunit string_in string_out 0 rppd w=4u l=2.2u b=0
 cstring string_out 0 1p
 vcopy copy_in 0 dc 0.25
-xcopy copy_in 0 0 rppd w=4u l=2u b=0
+xcopy copy_in 0 0 rppd w=4u l=2.2u b=0
 
 * compute phase: one unit charged through its compute switch from a stiff vref
 vunit unit_in 0 dc {vref} ac 1

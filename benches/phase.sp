@@ -20,8 +20,24 @@ xphase clk wen cs csf wlp rstl sh cmpclk vddp 0 porcim_phase
 vth vth_src 0 0.2
 xrvth vth_src vth 0 rppd w=1u l=3.6u
 xcmp cl vth cmpclk dout vddc 0 porcim_cmp
-* sixteen row driver inputs and the wlp wire
-xcwlp wlp 0 cap_cmim w=4.9e-6 l=4.9e-6
+* the sixteen row drivers on wlp, none selected, on a supply of their own, and the wlp wire
+vrows vddr 0 {vdd}
+xrow0 0 0 wlp al0 wl0 vref vddr 0 porcim_rowdrv
+xrow1 0 0 wlp al1 wl1 vref vddr 0 porcim_rowdrv
+xrow2 0 0 wlp al2 wl2 vref vddr 0 porcim_rowdrv
+xrow3 0 0 wlp al3 wl3 vref vddr 0 porcim_rowdrv
+xrow4 0 0 wlp al4 wl4 vref vddr 0 porcim_rowdrv
+xrow5 0 0 wlp al5 wl5 vref vddr 0 porcim_rowdrv
+xrow6 0 0 wlp al6 wl6 vref vddr 0 porcim_rowdrv
+xrow7 0 0 wlp al7 wl7 vref vddr 0 porcim_rowdrv
+xrow8 0 0 wlp al8 wl8 vref vddr 0 porcim_rowdrv
+xrow9 0 0 wlp al9 wl9 vref vddr 0 porcim_rowdrv
+xrow10 0 0 wlp al10 wl10 vref vddr 0 porcim_rowdrv
+xrow11 0 0 wlp al11 wl11 vref vddr 0 porcim_rowdrv
+xrow12 0 0 wlp al12 wl12 vref vddr 0 porcim_rowdrv
+xrow13 0 0 wlp al13 wl13 vref vddr 0 porcim_rowdrv
+xrow14 0 0 wlp al14 wl14 vref vddr 0 porcim_rowdrv
+xrow15 0 0 wlp al15 wl15 vref vddr 0 porcim_rowdrv
 xwwlp wlp 0 cparasitic c=22f
 
 .save v(vddp) v(clk) v(cs) v(csf) v(wlp) v(rstl) v(sh) v(cmpclk) i(vp) i(vg)

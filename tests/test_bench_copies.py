@@ -32,3 +32,22 @@ def test_a_changed_size_is_seen():
 def test_a_missing_subcircuit_fails():
     with pytest.raises(ValueError):
         devices(".subckt b P\n.ends\n", "a")
+
+
+def string_unit(text):
+    """(w, l) of every rppd in the text."""
+    return set(re.findall(r"rppd w=(\S+) l=(\S+)", text))
+
+
+@pytest.mark.parametrize("bench, name", [("carray.sp", "string_eighth"), ("noise.sp", None)])
+def test_benches_carry_the_threshold_string_unit(bench, name):
+    leaf = ROOT / "build" / "porcim_dac.spice"
+    assert leaf.is_file(), "make netlist first"
+    units = {(w, l) for w, l in re.findall(r"^XR\[\d+\] \S+ \S+ VSS rppd w=(\S+) l=(\S+)", leaf.read_text(), re.M)}
+    assert len(units) == 1
+    text = (ROOT / "benches" / bench).read_text()
+    if name:
+        body = re.search(rf"^\.subckt {name}\b(.*?)^\.ends", text, re.M | re.S).group(1)
+    else:
+        body = "\n".join(line for line in text.splitlines() if line.startswith("xunit") or line.startswith("xcopy"))
+    assert string_unit(body) == units

@@ -62,19 +62,19 @@ CS couples 0.011 fF and SH 0.016 fF into each T, against 0.17 fF of gate overlap
 
 `signoff run signoff/carray.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the carray testbench at every corner on the extracted array, and the planted fault. The last run signed off with no DRC error, 55 devices and 21 ports matched, and the levels below, in 10 s of wall time on 8 cores.
 
-The carray testbench (benches/carray.sp, scripts/carray.py) drives the array alone as in the column. Each D is pulled to vref_i or ground by a copy of the row driver's AL stage and the bitcell's read port (M7 with its gate at VDD, M8 off). vref_i comes from 0.5 V through 1 kOhm and is loaded by the threshold string's 64 units (9.43 kOhm). CS comes from a copy of the gate driver, device for device, driven by CSF through rppd and loaded by the gates of the phase generator's CS-low detector. The gate driver is a schematic leaf, and listed as one it would leave the row met on the schematic only, so tests/test_bench_copies.py holds the copy equal to xschem/porcim_gdrv.sch instead. SH comes from the phase generator's NOR stage, and CL carries the comparator's input transistor (w 16 um, l 0.3 um) with its drain held low. One warm-up cycle is followed by counts 0 to 16 in cycles of 18 ns, and CL is sampled 0.25 ns before SH starts to fall.
+The carray testbench (benches/carray.sp, scripts/carray.py) drives the array alone as in the column. Each D is pulled to vref_i or ground by a copy of the row driver's AL stage and the bitcell's read port (M7 with its gate at VDD, M8 off). vref_i comes from 0.5 V through 1 kOhm and is loaded by the threshold string's 64 units (10.3 kOhm), held to the DAC's unit by the same test. CS comes from a copy of the gate driver, device for device, driven by CSF through rppd and loaded by the gates of the phase generator's CS-low detector. The gate driver is a schematic leaf, and listed as one it would leave the row met on the schematic only, so tests/test_bench_copies.py holds the copy equal to xschem/porcim_gdrv.sch instead. SH comes from the phase generator's NOR stage, and CL carries the comparator's input transistor (w 16 um, l 0.3 um) with its drain held low. One warm-up cycle is followed by counts 0 to 16 in cycles of 18 ns, and CL is sampled 0.25 ns before SH starts to fall.
 
-Levels of the array alone (extracted, `signoff run signoff/carray.toml`, run carray1):
+Levels of the array alone (extracted, `signoff run signoff/carray.toml`, run carray2):
 
 | corner | inl (LSB) | step (mV) | level at count 0 (mV) |
 |---|---|---|---|
-| tt | 0.0341 | 24.05 | 35.9 |
-| ss | 0.0248 | 24.55 | 24.9 |
-| ff | 0.0243 | 23.44 | 50.0 |
-| sf | 0.0196 | 24.20 | 28.9 |
-| fs | 0.0213 | 24.11 | 33.1 |
+| tt | 0.0335 | 24.25 | 35.8 |
+| ss | 0.0250 | 24.75 | 24.7 |
+| ff | 0.0217 | 23.67 | 49.7 |
+| sf | 0.0178 | 24.41 | 28.7 |
+| fs | 0.0198 | 24.32 | 32.9 |
 
-vref_i settled within 1 mV of 0.450 V at every corner. Against the earlier testbench, which loaded vref_i with 5.27 kOhm and let CS fall at a fixed 1.1 V/ns, level 0 lies 0.1 to 4.3 mV higher and the largest distance from the fit rose from 0.0135 to 0.0341 LSB at tt. Magic reports 110.7 fF of wiring in all (CELL.wiring_fF).
+vref_i settled within 1 mV of 0.453 V at every corner. Against the earlier testbench, which loaded vref_i with 5.27 kOhm and let CS fall at a fixed 1.1 V/ns, level 0 lies up to 4.1 mV higher and the largest distance from the fit rose from 0.0135 to 0.0335 LSB at tt. Magic reports 110.7 fF of wiring in all (CELL.wiring_fF).
 
 scripts/layout_rules.py measures LU.b and the wide-line spacings on the GDS and found no violation. The fault tests/faults/layout_missing_via.patch leaves out the via between the share switch's drain riser and the CL bus, and LVS reports the eighteen drains unconnected.
 
