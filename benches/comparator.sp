@@ -45,7 +45,8 @@ xrcs cs_src cs 0 rppd w=0.5u l=2u b=0
 xsh rstl run sh vdd 0 share_driver
 
 xcmp cl vth cmpclk dout vdd 0 porcim_cmp
-xload dout 0 vdd sequencer_input
+* the sequencer's load on DOUT, as in the column benches
+xload dout 0 cparasitic c=75.4f
 
 * line targets
 * each target is the threshold found at the operating point of its code, lifted by 16 mV because the compute
@@ -99,11 +100,6 @@ xpi inverted early vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xni inverted early vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpo out inverted vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xno out inverted vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends
-
-.subckt sequencer_input in vss vdd
-xp out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn out in vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
 * the line floats through each decision, and a 1 TOhm shunt on every node keeps a floating sample running

@@ -132,10 +132,9 @@ def drive():
         ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
         ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
         "",
-        "* DOUT into a register input",
-        "xload_n dout_b DOUT 0 0 sg13_lv_nmos w=0.3u l=0.13u",
-        "xload_p dout_b DOUT vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
-        "xload_c dout_b 0 cparasitic c=2f",
+        "* DOUT into the sequencer: 58.5 fF of cell inputs in its synthesised netlist, and 100 um of Metal2",
+        "* at 0.169 fF/um to its pin",
+        "xload DOUT 0 cparasitic c=75.4f",
     ]
     return "\n".join(lines) + "\n"
 

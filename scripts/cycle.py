@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """Cycle time of the whole column: a write, a share and a compare, to a decision the sequencer can capture.
 
-A first run finds the line levels at counts 1 and 16. For each level the nearest code on
-each side that leaves at least 2 mV of input is chosen, and each of the four cases gets a
-measured cycle that steps TH from the far end of its range, so that DOUT must change, and
-writes a 1 into the highest active row, which the cycle before cleared, so that the count
-holds only if the write reaches the unit in time. cycle_ns is the slowest of the four, from
-the CLK rise to DOUT's 50 % crossing plus the setup time of the kit's flip-flop at DOUT's
-slew, from the Liberty file of the corner's supply. A wrong decision or too small an input
-prints no figure and fails.
+The measured cycles step TH from the far end of its range, so that DOUT must change and the
+threshold DAC takes its largest step, and write back a 1 into the highest active row, so
+that the count holds only if the write reaches the unit in time. At mid-scale the far code
+is about half the range away, which is the DAC's slowest step, because the string's taps
+have their highest impedance there.
 """
 
 import math
@@ -26,36 +23,64 @@ sys.path.insert(0, str(ROOT / "benches"))
 import vectors  # noqa: E402
 
 PERIOD_NS = 20.0
-MARGIN = 2e-3
 TAPS = 64
-COUNTS = (1, 16)
+COUNTS = (1, 8, 16)
 
 
 class CycleError(Exception):
     pass
 
 
-def choose_codes(level, reference):
-    """The highest code below the level and the lowest above it, each at least MARGIN away."""
-    step = reference / TAPS
-    below = math.floor((level - MARGIN) / step + 1e-9)
-    above = math.ceil((level + MARGIN) / step - 1e-9)
+def level_step(levels):
+    """Least-squares slope of the line levels against their counts, in volts a count."""
+    counts = sorted(levels)
+    if len(counts) < 2:
+        raise CycleError("a level step needs at least two levels")
+    mean_count = sum(counts) / len(counts)
+    mean_level = sum(levels[count] for count in counts) / len(counts)
+    spread = sum((count - mean_count) ** 2 for count in counts)
+    step = sum((count - mean_count) * (levels[count] - mean_level) for count in counts) / spread
+    if not step > 0:
+        raise CycleError(f"the levels fall by {-step * 1e3:.2f} mV a count")
+    return step
+
+
+def probe_levels(found):
+    """The line level of each count and the mean reference, from the probe run."""
+    sampled = probe_indices()
+    levels = {count: need(found, f"line_{index}") for count, index in zip(COUNTS, sampled)}
+    reference = sum(need(found, f"reference_{index}") for index in sampled) / len(sampled)
+    if not 0 < reference:
+        raise CycleError(f"a reference of {reference:.4f} V")
+    return levels, reference
+
+
+def choose_codes(level, reference, margin):
+    """The highest code below the level and the lowest above it, each at least margin away."""
+    tap = reference / TAPS
+    below = math.floor((level - margin) / tap + 1e-9)
+    above = math.ceil((level + margin) / tap - 1e-9)
     if below < 0 or above > TAPS - 1:
-        raise CycleError(f"a level of {level * 1e3:.2f} mV has no code {MARGIN * 1e3:g} mV away inside the range")
+        raise CycleError(f"a level of {level * 1e3:.2f} mV has no code {margin * 1e3:.2f} mV away inside the range")
     return below, above
 
 
-def cases(levels, reference):
-    """(count, code, expected DOUT) for the four measured cycles."""
+def cases(levels, reference, margin):
+    """(count, code, expected DOUT) for the measured cycles, a code below and a code above each level."""
     found = []
     for count in COUNTS:
-        below, above = choose_codes(levels[count], reference)
+        below, above = choose_codes(levels[count], reference, margin)
         found += [(count, below, 1), (count, above, 0)]
     return found
 
 
 def probe_cycles():
     return vectors.power_up() + [vectors.cycle(count) for count in COUNTS for _ in range(2)]
+
+
+def probe_indices():
+    """The second cycle of each count, which follows the same count."""
+    return [len(vectors.power_up()) + 2 * position + 1 for position in range(len(COUNTS))]
 
 
 def measured_cycles(chosen):
@@ -202,26 +227,34 @@ def need(found, name):
     return found[name]
 
 
-def judge(found, chosen, indices, vdd, setup):
-    """Slowest captured decision in ns, after checking every decision and its input.
+def timings(found, chosen, indices, vdd, setup, margin):
+    """The captured decision of each case in ns, after checking the decision and its input.
 
     setup gives the register's setup time in ns for a DOUT slew in ns."""
-    slowest = 0.0
+    if len(indices) != len(chosen) or not chosen:
+        raise CycleError(f"{len(chosen)} cases against {len(indices)} measured cycles")
+    took = []
     for index, (count, code, expected) in zip(indices, chosen):
         line, threshold = need(found, f"line_{index}"), need(found, f"threshold_{index}")
-        if abs(line - threshold) < MARGIN * 0.999:
-            raise CycleError(f"count {count} code {code}: only {abs(line - threshold) * 1e3:.2f} mV of input")
+        if abs(line - threshold) < margin * 0.999:
+            raise CycleError(f"count {count} code {code}: only {abs(line - threshold) * 1e3:.2f} mV of input, "
+                             f"less than {margin * 1e3:.2f} mV")
         if (line > threshold) != bool(expected):
             raise CycleError(f"count {count} code {code}: the line lies on the wrong side of the threshold")
         final = need(found, f"final_{index}")
         if abs(final - expected * vdd) > 0.1 * vdd:
             raise CycleError(f"count {count} code {code}: DOUT ends the cycle at {final:.3f} V, not at {expected * vdd:.2f} V")
         slew = abs(need(found, f"upper_{index}") - need(found, f"lower_{index}")) * 1e9
-        took = (need(found, f"dout_{index}") - need(found, f"clock_{index}")) * 1e9 + setup(slew)
-        if not 0 < took < PERIOD_NS:
-            raise CycleError(f"count {count} code {code}: DOUT settled {took:.3f} ns after the CLK rise")
-        slowest = max(slowest, took)
-    return slowest
+        settled = (need(found, f"dout_{index}") - need(found, f"clock_{index}")) * 1e9 + setup(slew)
+        if not 0 < settled < PERIOD_NS:
+            raise CycleError(f"count {count} code {code}: DOUT settled {settled:.3f} ns after the CLK rise")
+        took.append(settled)
+    return took
+
+
+def judge(found, chosen, indices, vdd, setup, margin):
+    """Slowest captured decision in ns."""
+    return max(timings(found, chosen, indices, vdd, setup, margin))
 
 
 def simulate(folder, name, text):
@@ -242,27 +275,37 @@ def main():
         liberty = liberty_for(vdd)
         probe = probe_cycles()
         (folder / "probe.vec").write_text(vectors.text(probe, "cycle probe"))
-        found = simulate(folder, "probe", deck("porcim cycle probe", folder / "probe.vec", probe, sample_lines([3, 5])))
-        levels = {1: need(found, "line_3"), 16: need(found, "line_5")}
-        reference = (need(found, "reference_3") + need(found, "reference_5")) / 2
-        chosen = cases(levels, reference)
+        found = simulate(folder, "probe", deck("porcim cycle probe", folder / "probe.vec", probe, sample_lines(probe_indices())))
+        levels, reference = probe_levels(found)
+        step = level_step(levels)
+        margin = step / 4
+        chosen = cases(levels, reference, margin)
         for attempt in range(3):
             cycles = measured_cycles(chosen)
             indices = [3 + 2 * case for case in range(len(chosen))]
             (folder / "cycle.vec").write_text(vectors.text(cycles, "cycle"))
             found = simulate(folder, "cycle", deck("porcim cycle", folder / "cycle.vec", cycles, sample_lines(indices) + edge_lines(indices, chosen)))
-            short = [case for case, index in enumerate(indices) if abs(need(found, f"line_{index}") - need(found, f"threshold_{index}")) < MARGIN]
+            short = [case for case, index in enumerate(indices) if abs(need(found, f"line_{index}") - need(found, f"threshold_{index}")) < margin]
             if not short:
                 break
             for case in short:
                 count, code, expected = chosen[case]
                 chosen[case] = (count, code - 1 if expected else code + 1, expected)
-        for count, code, expected in chosen:
-            print(f"case count {count} code {code} expects {expected}")
-        print(f"level_1_mv = {levels[1] * 1e3:.4f}")
-        print(f"level_16_mv = {levels[16] * 1e3:.4f}")
+        took = timings(found, chosen, indices, vdd, lambda slew: setup_time(liberty, slew), margin)
+        crossings, slews = [], []
+        for (count, code, expected), index, settled in zip(chosen, indices, took):
+            line, threshold = need(found, f"line_{index}"), need(found, f"threshold_{index}")
+            crossings.append((need(found, f"dout_{index}") - need(found, f"clock_{index}")) * 1e9)
+            slews.append(abs(need(found, f"upper_{index}") - need(found, f"lower_{index}")) * 1e9)
+            print(f"case count {count} code {code} expects {expected}: input {(line - threshold) * 1e3:+.2f} mV, "
+                  f"DOUT at {crossings[-1]:.3f} ns with a {slews[-1]:.3f} ns slew, captured at {settled:.3f} ns")
+        for count in COUNTS:
+            print(f"level_{count}_mv = {levels[count] * 1e3:.4f}")
+        print(f"step_mv = {step * 1e3:.4f}")
         print(f"setup_ns = {setup_time(liberty, 0.1):.4f}")
-        print(f"cycle_ns = {judge(found, chosen, indices, vdd, lambda slew: setup_time(liberty, slew)):.4f}")
+        print(f"dout_ns = {max(crossings):.4f}")
+        print(f"dout_slew_ns = {max(slews):.4f}")
+        print(f"cycle_ns = {max(took):.4f}")
     except (CycleError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"cycle: {error}", file=sys.stderr)
         return 1
