@@ -27,10 +27,12 @@ set functional_inputs [get_ports {A_IN[*] WLS_IN[*] WEN_IN DIN_IN TH_IN[*]}]
 set_input_delay {*}$outside -max [expr {$clk_period / 2}] $functional_inputs
 set_input_delay {*}$outside -min 0 $functional_inputs
 
-# DOUT crosses 17.5 ns after CLK at ss, 0 C on the schematic (cycle bench, less the flip-flop's
-# setup), and 18 ns leaves 0.5 ns for the column's unextracted wiring. it holds its decision
-# until the next CMPCLK rise, at least 11.7 ns after CLK
-set_input_delay {*}$outside -max 18.0 [get_ports DOUT]
+# DOUT crosses mid-rail 17.65 ns after CLK at ss, 0 C on the schematic leaves, into the 75 fF of
+# the sequencer's synthesised inputs and their wire (cycle bench), and 17.8 ns leaves 0.15 ns
+# for the column's unextracted wiring. it holds its decision until the next CMPCLK rise, at
+# least 11.7 ns after CLK. the comparator drives it through an inverter of inv_4's sizes
+set_driving_cell -lib_cell sg13g2_inv_4 -pin Y [get_ports DOUT]
+set_input_delay {*}$outside -max 17.8 [get_ports DOUT]
 set_input_delay {*}$outside -min 11.0 [get_ports DOUT]
 
 # the column's write pulse starts 1.24 ns after CLK at ff, so its inputs must settle

@@ -7,7 +7,8 @@ E {}
 T {clock buffers} -760 -310 0 0 0.3 0.3 {}
 T {first stage: integrating preamplifier} -200 -450 0 0 0.3 0.3 {}
 T {second stage: latch} 280 -450 0 0 0.3 0.3 {}
-T {nand sr latch, DOUT set by setb low} 860 -450 0 0 0.3 0.3 {}
+T {nand sr latch, q set by setb low} 860 -450 0 0 0.3 0.3 {}
+T {output inverter} 1320 -450 0 0 0.3 0.3 {}
 T {tail w 1.7u l 0.5u: about 40 uA at ss, sets the pair
 near weak inversion at 0.05 V, so the pair keeps its gain} 40 -400 0 0 0.2 0.2 {}
 T {pair w 16u l 0.3u, 4 fingers: 4.8 um2 for 1.4 mV of pair offset,
@@ -20,9 +21,15 @@ until d1, d2 pass vt, so no crowbar} 140 40 0 0 0.2 0.2 {}
 T {latch n w 1u l 0.3u, p w 1u l 0.3u:
 l above minimum against the 2 nm l spread} 680 -150 0 0 0.2 0.2 {}
 T {reset high: both outputs high hold the nand latch} 640 -330 0 0 0.2 0.2 {}
+T {output inverter on qb, the kit's inv_4 sizes:
+DOUT drives 75 fF, the sequencer's 58.5 fF of
+cell inputs and 100 um of Metal2, in about 0.15 ns} 1320 -330 0 0 0.2 0.2 {}
 T {o-driven nmos at the bottom of each stack,
 so the load on setb and resetb does not
 depend on the stored state} 860 60 0 0 0.2 0.2 {}
+T {setb- and resetb-driven devices and the q-driven nmos w 2u, 2 fingers:
+the path from the latch to DOUT, equal loads on setb
+and resetb; qb-driven devices w 1u, light on qb} 860 120 0 0 0.2 0.2 {}
 T {p 1u, n 0.5u: tail and two reset gates} -760 -20 0 0 0.2 0.2 {}
 N -680 -170 -680 -150 {}
 N -680 -150 -680 -130 {}
@@ -85,10 +92,12 @@ N 1170 -180 1170 -160 {}
 N 1170 -100 1170 -80 {}
 N 1170 -80 1170 -70 {}
 N 1210 -180 1260 -180 {}
+N 1400 -200 1400 -180 {}
+N 1400 -180 1400 -160 {}
+N 1400 -180 1460 -180 {}
 C {iopin.sym} -780 -150 0 1 {name=p1 lab=CMPCLK}
 C {iopin.sym} -140 -230 0 1 {name=p2 lab=INP}
 C {iopin.sym} 180 -230 0 0 {name=p3 lab=INN}
-C {iopin.sym} 1040 -180 0 0 {name=p4 lab=DOUT}
 C {iopin.sym} -780 -400 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -780 -370 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -151,7 +160,7 @@ C {lab_pin.sym} 680 -260 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 680 -230 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 400 -180 0 0 {name=l42 lab=resetb}
 C {lab_pin.sym} 600 -180 0 1 {name=l43 lab=setb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -230 0 0 {name=MPQA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -230 0 0 {name=MPQA l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -230 0 0 {name=l44 lab=setb}
 C {lab_pin.sym} 920 -260 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 920 -230 0 1 {name=l46 lab=VDD}
@@ -162,22 +171,22 @@ C {lab_pin.sym} 960 -230 0 0 {name=l49 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -130 0 0 {name=MNQA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -130 0 0 {name=l50 lab=qb}
 C {lab_pin.sym} 920 -130 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -40 0 0 {name=MNQB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -40 0 0 {name=MNQB l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -40 0 0 {name=l52 lab=setb}
 C {lab_pin.sym} 920 -10 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 920 -40 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -230 0 0 {name=MPBA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -230 0 0 {name=MPBA l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1130 -230 0 0 {name=l55 lab=resetb}
 C {lab_pin.sym} 1170 -260 0 1 {name=l56 lab=VDD}
 C {lab_pin.sym} 1170 -230 0 1 {name=l57 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1230 -230 0 1 {name=MPBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1250 -230 0 1 {name=l58 lab=DOUT}
+C {lab_pin.sym} 1250 -230 0 1 {name=l58 lab=q}
 C {lab_pin.sym} 1210 -260 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1210 -230 0 0 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -130 0 0 {name=MNBA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1130 -130 0 0 {name=l61 lab=DOUT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -130 0 0 {name=MNBA l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1130 -130 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 1170 -130 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -40 0 0 {name=MNBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -40 0 0 {name=MNBB l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1130 -40 0 0 {name=l63 lab=resetb}
 C {lab_pin.sym} 1170 -10 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 1170 -40 0 1 {name=l65 lab=VSS}
@@ -187,3 +196,13 @@ C {lab_pin.sym} 400 -80 0 0 {name=l68 lab=x1}
 C {lab_pin.sym} 600 -80 0 1 {name=l69 lab=x2}
 C {lab_pin.sym} 920 -80 0 1 {name=l70 lab=nq}
 C {lab_pin.sym} 1170 -80 0 1 {name=l71 lab=nqb}
+C {lab_pin.sym} 1040 -180 0 1 {name=l72 lab=q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -230 0 0 {name=MPD l=0.13u w=4.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -230 0 0 {name=l73 lab=qb}
+C {lab_pin.sym} 1400 -260 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 1400 -230 0 1 {name=l75 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -130 0 0 {name=MND l=0.13u w=2.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -130 0 0 {name=l76 lab=qb}
+C {lab_pin.sym} 1400 -100 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 1400 -130 0 1 {name=l78 lab=VSS}
+C {iopin.sym} 1460 -180 0 0 {name=p4 lab=DOUT}

@@ -38,6 +38,55 @@ and a small bow. It also keeps the first level well above tap 0.
 | level 16 | 404.9 mV |
 | largest distance from the fit | 0.010 LSB |
 
+## Cycle
+
+The cycle testbench (`scripts/cycle.py`, the cycle row) times one write, share and compare at
+50 MHz, from the CLK rise to the moment the sequencer's register can take DOUT. The column's
+target is 18 ns at ss on the schematic leaves, inside the row's 20 ns.
+
+DOUT carries the sequencer's load in every column testbench: a kit cparasitic of 75.4 fF, typed
+into `benches/column_drive.spice` by `benches/vectors.py` (the comparator testbench has the same
+capacitor). The sequencer, synthesised with the kit's slow Liberty, hangs 22 cell inputs on DOUT,
+58.5 fF, and the wire to its pin is taken as 100 um of Metal2 at 0.169 fF/um, the kit's value for
+the OpenROAD flow, which adds 16.9 fF. The routed sequencer puts an input buffer (sg13g2_buf_1)
+on DOUT, so that in the present layout flow the column sees only about 7 fF with the block's own
+wiring (run flow0). The column is sized for the synthesised load, which holds whether or not the
+flow buffers its ports. Driving the load raises the energy per operation at tt from 1.973 pJ
+(run en_final) to 1.993 pJ, within the 2 pJ row by 0.4 % (run en_b2).
+
+A probe run first takes the line levels at counts 1, 8 and 16, each in the second of two cycles
+at the same count, and the level step is their least-squares slope. For each level the testbench
+takes the highest code below it and the lowest code above it that lie at least a quarter of a
+level step away (about 5.9 mV), so that the comparator's systematic offset of about -2 mV still
+leaves more than 3.5 mV of input past its trip point. Each of the six cases is a measured cycle
+after a cycle at the far code, 63 ahead of a decision high and 0 ahead of a decision low, so DOUT
+must change and the DAC takes its largest step to the measured code. At count 8 the step from
+code 0 crosses half the string, which is the DAC's slowest step (12.9 ns to 2.5 mV at ss, 0 C in
+the DAC note). The measured cycle also writes a 1 into its highest active row, which the cycle
+before cleared, so the count holds only if the write reaches the unit in time.
+
+The line and the threshold are sampled when CMPCLK passes 10 % of its swing, and a case fails
+when its input is less than a quarter of a level step, when it lies on the wrong side, or when
+DOUT does not end the cycle at the expected level. cycle_ns is the slowest case, from the CLK
+rise at the pin to DOUT's mid-rail crossing plus the setup time of the kit's sg13g2_dfrbp_1 at
+DOUT's 20 to 80 % edge, from the Liberty file of the corner's supply. The testbench also prints
+the latest crossing (dout_ns) and the slowest edge (dout_slew_ns), which set DOUT's budget in the
+sequencer's constraints.
+
+| figure (schematic leaves, extracted array) | ss, 0 C | ss, 85 C | ff, 0 C | ff, 85 C |
+|---|---|---|---|---|
+| cycle_ns | 17.89 ns | 17.82 ns | 11.84 ns | 12.68 ns |
+| DOUT crossing, latest | 17.65 ns | 17.58 ns | 11.75 ns | 12.60 ns |
+| DOUT edge, slowest | 0.146 ns | 0.153 ns | 0.058 ns | 0.065 ns |
+| slowest case | count 16, code 56, high | count 16, code 56, high | count 16, code 57, high | count 16, code 59, low |
+| smallest input | 6.26 mV (count 8) | 7.03 mV (count 8) | 7.26 mV (count 16) | 6.36 mV (count 16) |
+| level step | 23.76 mV | 23.75 mV | 22.70 mV | 22.73 mV |
+
+The ss figures come from run cyc_b2 and the ff figures from run cyc_ff. At ss the count 16
+cases are the slowest by about 0.15 ns, because the comparator's PMOS pair has the least
+overdrive at the top of the range. The count 8 cases after the DAC's half-range step decide
+within 0.05 ns of the count 1 cases, so the DAC's settling does not set the cycle.
+
 ## Design failures
 
 **Comparator kick-back on a floating line.** In the cycle bench at tt the decision stayed high
@@ -136,6 +185,19 @@ at reltol 1e-4 (run hist_ff_cap1), and no longer needs gear.
 retiming, the function bench at ss found all 16 transitions but failed its timing check, because
 DOUT crossed mid-rail 0.1 ns before two CLK rises (run function_ss). After the retiming it passed
 (run function_ss2).
+
+**Cycle inputs at the trip point.** The cycle testbench first took, for each level, the nearest
+codes that left 2 mV of input measured from zero, while the comparator trips at about -2.1 to
+-2.7 mV. A case decided low could then lie within 1 mV of the trip point, so its nearly
+metastable decision set the figure, and only counts 1 and 16 were timed, so the DAC's slowest
+step never fell in a timed cycle. The testbench now keeps a quarter of a level step on each side
+of the level and times count 8 after the half-range step as well (see Cycle above).
+
+**DOUT under the sequencer's load.** Every column testbench loaded DOUT with a minimum inverter
+of about 2 fF, while the synthesised sequencer puts 58.5 fF of cell inputs on it. With the 75.4 fF
+load and the present criteria the NAND latch, which drove DOUT directly, gave 18.32 ns at ss,
+0 C with a 0.60 ns edge (run cyc_base). The comparator now drives DOUT through an inverter, which
+gave 17.89 ns (run cyc_b2, see the comparator note).
 
 ## Range margin
 

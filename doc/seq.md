@@ -153,30 +153,46 @@ so the column's CLK is taken at the tree's mean latency.
 | TCODE, PASS, DONE | output delay 5 ns, hold 0 |
 | A_IN, WLS_IN, WEN_IN, DIN_IN, TH_IN | input delay 0 to 10 ns, launched at the previous rise |
 | TSEL | input delay 0 to 5 ns |
-| DOUT | input delay 11.0 to 18.0 ns |
+| DOUT | input delay 11.0 to 17.8 ns, driven by sg13g2_inv_4 |
 | RST_N, TEST | false paths into their synchronisers |
-| all inputs, all outputs | driven by sg13g2_buf_4, 10 fF load |
+| other inputs, all outputs | driven by sg13g2_buf_4, 10 fF load |
 
-DOUT's window comes from the column. It crosses 17.5 ns after CLK at ss, 0 C on the schematic
-(cycle bench in CI run C2, 17.72 ns less the register's 0.22 ns setup), and the budget of 18 ns
-leaves 0.5 ns for the column's wiring, which is not extracted yet. DOUT holds its decision until
-the next CMPCLK rise, at least 11.7 ns after CLK.
+DOUT's window comes from the column. The comparator drives DOUT through an inverter of
+sg13g2_inv_4's sizes, so that cell is DOUT's driving cell. Loaded with the synthesised
+sequencer's 58.5 fF of inputs and 100 um of Metal2, DOUT crosses mid-rail at the latest 17.65 ns
+after CLK at ss, 0 C and 17.58 ns at ss, 85 C, with edges of at most 0.15 ns (cycle bench on the
+schematic leaves, run cyc_b2). The budget of 17.8 ns takes the later crossing and leaves 0.15 ns
+for the column's wiring, which is not extracted. The driving cell's own delay into the port's
+net is counted on top of it, which errs on the safe side. DOUT holds its decision until the next
+CMPCLK rise, at least 11.7 ns after CLK. The earlier budget of 18.0 ns was built from a crossing
+at 17.5 ns with about 2 fF on DOUT and assumed a sg13g2_buf_4 behind it. Under the sequencer's
+load the comparator's NAND latch, which then drove DOUT directly, crossed at 17.91 ns with a
+0.60 ns edge (run cyc_base), so the comparator was given its output inverter.
 
 ### Results
 
-Run dc1 is `signoff sim signoff/porcim.toml seqreset seqflow` on this sequencer. The flow's
-figures come from the routed, filled and extracted layout. The block holds 1,069 cells on
-0.063 mm2 of die at 41 % utilisation, with 18,746 um2 of cells besides fill (run f1).
+Run dc1 is `signoff sim signoff/porcim.toml seqreset seqflow` on this sequencer, and run flow1
+is `signoff sim signoff/porcim.toml seqflow` with DOUT's present budget (17.8 ns, driven by
+sg13g2_inv_4). The flow's figures come from the routed, filled and extracted layout. The block
+holds 1,069 cells on 0.063 mm2 of die at 41 % utilisation, with 18,746 um2 of cells besides fill
+(run f1).
 
 | row | limit | figure | status |
 |---|---|---|---|
-| logic_reset | at most 0 | 0 unknown output bits | met |
-| flow_violations | at most 0 | 0 (routing, antenna and KLayout) | met |
-| flow_slack_slow | at least 0 ns | 0.042 ns (setup 0.042, hold 0.246) | met |
-| flow_slack_fast | at least 0 ns | 0.104 ns (setup 0.309, hold 0.104) | met |
+| logic_reset | at most 0 | 0 unknown output bits (run dc1) | met |
+| flow_violations | at most 0 | 0 (routing, antenna and KLayout, run flow1) | met |
+| flow_slack_slow | at least 0 ns | 0.037 ns (setup 0.037, hold 0.243, run flow1) | met |
+| flow_slack_fast | at least 0 ns | 0.101 ns (setup 0.310, hold 0.101, run flow1) | met |
 
-The slow corner's worst path is a column input (WLS), which must settle within 0.5 ns of the CLK
-rise. The density rules took three steps. With the flow's fill alone, 11 whole-layout density
+The slow corner's worst path is a column input (A or WLS), which must settle within 0.5 ns of
+the CLK rise. With the budget of 18.0 ns and a sg13g2_buf_4 on every input the same flow gave
+0.042 ns slow and 0.104 ns fast (run flow0). The flow places an input buffer (sg13g2_buf_1) at
+DOUT and two more on the way to the code store. The worst path from DOUT, into a bit of the
+code store, has 0.781 ns of setup slack at the slow corner and 1.642 ns at the fast one (the
+routed block of run flow1 read again in OpenROAD, `report_checks -from DOUT`), so DOUT could
+cross as late as about 18.58 ns at the slow corner.
+
+The density rules took three steps. With the flow's fill alone, 11 whole-layout density
 markers remained (Activ, GatPoly, Metal1 to Metal5, run f1). The PDK's filler and the denser
 metal fill left only the global Activ density, at 31.7 % against 35 %, because Activ fill keeps
 1.0 um from NWell and so fits only around the cell rows (runs fill/r2 to fill/r6). Decap cells
