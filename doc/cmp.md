@@ -58,15 +58,15 @@ Nominal figures (schematic comparator and DAC, extracted array, signoff sim, com
 | offset at 0.41 V | -1.91 mV | -1.58 mV | -1.98 mV | -1.97 mV | -1.04 mV |
 | delay, worst | 0.91 ns | 1.47 ns | 0.71 ns | 1.14 ns | 1.26 ns |
 
-The offsets are systematic and lie within 1.4 mV of each other at the two common modes, so they shift every transition nearly alike. Every run held its decision through the reset that followed it. At ss, 0 C the worst delay is a rising DOUT at 0.41 V. At 0.05 V with 30 mV of input, setb falls 0.90 ns after the CMPCLK rise and DOUT crosses mid-rail 0.32 ns later with an edge of 0.15 ns, and for a falling DOUT resetb falls after 0.78 ns and DOUT follows 0.30 ns later (run scratch_cmp, a copy of the ss deck that saves the inner nodes over the first two decisions). Before the output inverter, with a minimum inverter on DOUT, the same bench gave a worst delay of 1.29 ns at ss (run cmp_corners3). The mismatch run (30 samples at ss, 1.08 V, 0 C and 85 C, signoff sim on the drawn netlist with the 7.89 kOhm string of the time and before the output inverter, run cmp_E) gave a value in all 60 samples:
+The offsets are systematic and lie within 1.4 mV of each other at the two common modes, so they shift every transition nearly alike. Every run held its decision through the reset that followed it. At ss, 0 C the worst delay is a rising DOUT at 0.41 V. At 0.05 V with 30 mV of input, setb falls 0.90 ns after the CMPCLK rise and DOUT crosses mid-rail 0.32 ns later with an edge of 0.15 ns, and for a falling DOUT resetb falls after 0.78 ns and DOUT follows 0.30 ns later (run scratch_cmp, a copy of the ss deck that saves the inner nodes over the first two decisions). Before the output inverter, with a minimum inverter on DOUT, the same bench gave a worst delay of 1.29 ns at ss (run cmp_corners3). The mismatch run (30 samples at ss, 1.08 V, 0 C and 85 C, signoff sim, schematic comparator and DAC, extracted array, run cmp_mm) gave a value in all 60 samples:
 
 | figure | ss, 0 C | ss, 85 C |
 |---|---|---|
-| offset at 0.05 V, mean and sigma | -1.88 mV, 1.62 mV | -1.54 mV, 1.85 mV |
-| offset at 0.05 V, range | -5.2 to +0.6 mV | -5.6 to +1.5 mV |
-| offset at 0.41 V, mean and sigma | -1.50 mV, 1.23 mV | -1.34 mV, 1.46 mV |
-| offset at 0.41 V, range | -4.0 to +0.6 mV | -4.0 to +1.2 mV |
-| delay, worst | 1.29 ns | 1.35 ns |
+| offset at 0.05 V, mean and sigma | -1.74 mV, 1.76 mV | -1.35 mV, 2.15 mV |
+| offset at 0.05 V, range | -5.8 to +1.3 mV | -6.2 to +2.2 mV |
+| offset at 0.41 V, mean and sigma | -1.40 mV, 1.25 mV | -1.28 mV, 1.48 mV |
+| offset at 0.41 V, range | -3.8 to +0.9 mV | -3.9 to +1.4 mV |
+| delay, worst | 1.50 ns | 1.51 ns |
 
 The project rows comparator_offset_low and comparator_offset_high hold both sigmas to 3 mV. The CI run repeats the mismatch run, and the README gives its figures.
 
@@ -84,8 +84,8 @@ The first version of this testbench fed CL through a 20 kOhm rppd and took VTH f
 
 With a NOR latch driven straight from the StrongARM outputs, the decisions alternated over about 6 mV of input at tt and 0.05 V, because the latch's state changed the load on the two outputs. In the present latch the stored state drives the NMOS at the bottom of each NAND stack, so the load on setb and resetb does not depend on it.
 
-**DOUT under the sequencer's load.** The NAND latch drove DOUT directly with 1 um devices, and every testbench loaded DOUT with a minimum inverter of about 2 fF. With the sequencer's 75.4 fF the comparator's worst delay at ss grew from 1.29 ns (run cmp_corners3) to 1.68 ns and its trip point at 0.05 V moved from -2.06 to -2.69 mV (run cmp_base). In the cycle bench at ss, 0 C DOUT crossed mid-rail 17.91 ns after CLK with an edge of 0.60 ns, and the cycle came to 18.32 ns against the column's target of 18 ns (run cyc_base). An inverter of inv_4's sizes on qb brought the cycle to 17.95 ns (run cyc_b1), and the setb-, resetb- and q-driven devices of the NAND latch at 2 um to 17.89 ns (run cyc_b2). In the scratch deck an inverter of inv_2's sizes was 0.05 ns slower with a 0.27 ns edge, and one of 1.5 times inv_4's sizes only 0.01 ns faster (run scratch_cmp).
+**DOUT under the sequencer's load.** The NAND latch drove DOUT directly with 1 um devices, and every testbench loaded DOUT with a minimum inverter of about 2 fF. With the sequencer's 75.4 fF the comparator's worst delay at ss grew from 1.29 ns (run cmp_corners3) to 1.68 ns and its trip point at 0.05 V moved from -2.06 to -2.69 mV (run cmp_base). In the cycle bench at ss, 0 C DOUT crossed mid-rail 17.91 ns after CLK with an edge of 0.60 ns, and the cycle came to 18.32 ns against the column's target of 18 ns (run cyc_base). An inverter of inv_4's sizes on qb brought the cycle to 17.95 ns (run cyc_b1), and the setb-, resetb- and q-driven devices of the NAND latch at 2 um to 17.89 ns (run cyc_b2). In the scratch deck an inverter of inv_2's sizes was 0.05 ns slower with a 0.27 ns edge, and one of 1.5 times inv_4's sizes only 0.01 ns faster (run scratch_cmp). The faster output costs some offset at 0.05 V. On the same 30 draws at ss, 85 C the sigma there is 2.15 mV (run cmp_mm), against 1.90 mV for the unbuffered latch under the same load (run cmp_mm_unbuf) and 1.85 mV for the unbuffered latch with the 2 fF load (CI run C3). Both NMOS stacks of the NAND latch at 2 um gave 2.12 mV (run cmp_mm_sym), so the difference between the stacks is not its cause. The output inverter without the wider NAND devices was not run with mismatch.
 
 ## Not run
 
-The mismatch run was made at ss only, as its rows ask. The delay was measured at 20 to 40 mV of input only. The energy per decision and the input noise were not measured. The systematic offset of about -2 mV was not trimmed by the replica on VTH. The crossings are in the column note.
+The mismatch run was made at ss only, as its rows ask. The comparator testbench with the output inverter was not run at the crossings of the operating window. The delay was measured at 20 to 40 mV of input only. The energy per decision and the input noise were not measured. The systematic offset of about -2 mV was not trimmed by the replica on VTH. The crossings are in the column note.

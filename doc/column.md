@@ -87,6 +87,10 @@ cases are the slowest by about 0.15 ns, because the comparator's PMOS pair has t
 overdrive at the top of the range. The count 8 cases after the DAC's half-range step decide
 within 0.05 ns of the count 1 cases, so the DAC's settling does not set the cycle.
 
+With the sequencer's load and the present criteria the cycle testbench was run at ss and ff only.
+The tt, sf and fs corners, the crossings below and the function testbench were not rerun with
+them.
+
 ## Design failures
 
 **Comparator kick-back on a floating line.** In the cycle bench at tt the decision stayed high
