@@ -4,8 +4,9 @@ Design review
 The plan was read against the specification alone, and each finding below was shown with a
 failing case before any design work. The second group (S1 to S3) came from a later reading of
 the plan and was carried into the first landing. The third group (F1 to F5, L1 to L5 and C1)
-came from a review of the first column, its netlists, benches, scripts and CI run. A finding whose
-test is not built yet names the pending row that holds it.
+came from a review of the first column, its netlists, benches, scripts and CI run. The fourth
+(P1 to P5, Q1 to Q6 and C2) came from a review of the signed-off column, before any further leaf
+was drawn. A finding whose test is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +221,84 @@ test is not built yet names the pending row that holds it.
      - The bench-cost table of the README, from the final CI run. The time of a run varied by
        up to a factor of two between two CI runs on the same machine, so the margin to 120
        minutes on 2 cores is small.
+   * - P1
+     - The energy bench fed the 40 inputs and CLK from ideal bridges, so their charge came from no
+       supply of the column. With a meter at each pin the figure was 2.028 pJ at tt, over 2 pJ.
+     - serious
+     - The energy bench drives every input and CLK through the kit's sg13g2_inv_1, the size of
+       the register's output stage, from the integrated supply, and prints the full-activity
+       operation as energy_max_pj. The energy was won back in the phase generator's write
+       slicer, the gate driver's bias, the DAC's first level, decoders and string, and the row
+       selects (column note, Energy).
+     - The energy row with the pins counted, ENERGY_ROW.
+   * - P2
+     - DOUT was timed into one minimum inverter (about 2 fF) while the sequencer hangs 22 cell
+       inputs (58.5 fF) on it; with that load the cycle at ss, 0 C was 18.21 ns.
+     - serious
+     - An output inverter of the kit's inv_4 sizes in the comparator; every column bench loads
+       DOUT with 58.5 fF and 100 um of Metal2 (75.4 fF); the flow's DOUT delay and driving cell
+       come from the measured DOUT at ss.
+     - The cycle row, CYCLE_ROW; the flow rows.
+   * - P3
+     - The cycle bench took codes 2 mV from each level, measured from zero, while the comparator
+       trips 2.1 to 2.7 mV below zero, and never timed a mid-scale step after the DAC's slowest
+       code change.
+     - serious
+     - Codes at least a quarter of a level step from each level, and count 8 after the code
+       step from 0 to 32, at 0 and 85 C.
+     - The cycle row.
+   * - P4
+     - The ramp returns little of the channel charge of the unit that opens at the reference
+       (eq. 8 argument 0.36 at ss), so the pedestal is met by cancellation.
+     - serious
+     - Goes with the ramp that tracks the corners and the gate driver's layout.
+     - Pending (gdrv-layout); the pedestal row, PEDESTAL_ROW.
+   * - P5
+     - The crossings ran only the pedestal, phase and cycle benches, and never fast and hot at
+       1.08 V nor ss at 85 C with bcs passives.
+     - serious
+     - scripts/crossings.py runs every block's shortest bench at six crossings and judges each
+       figure against its row's limit.
+     - `make crossings` (column note, Crossings).
+   * - Q1
+     - The carray bench loaded vref_i with 5.27 kOhm and let CS fall at a fixed 1.1 V/ns.
+     - lesser
+     - The 64-unit string and a copy of the gate driver, both held to their leaves by
+       tests/test_bench_copies.py, with the CS-low detector's gates on CS.
+     - The carray_levels row.
+   * - Q2
+     - The comparator's offset was taken at codes 8 and 63 only, never at mid-scale.
+     - lesser
+     - The comparator bench also searches at code 32 in the same sample.
+     - The project row comparator_offset_mid.
+   * - Q3
+     - Every level was taken with all weights at 1, so no unit was held at ground through the
+       bitcell's M8.
+     - lesser
+     - Row 15 holds a 0 with its activation high in every count below 16; the levels script
+       counts the rows whose cell holds a 1.
+     - The levels rows at every corner and in the mismatch run.
+   * - Q4
+     - The product model carried a level_shift array that only a testbench sets.
+     - lesser
+     - The sequencer's bench plants its faults in a column stand-in of its own.
+     - The logic_bench row and the seq_last_bit fault.
+   * - Q5
+     - The noise of the line and of the comparator was never estimated.
+     - lesser
+     - The noise bench (.noise) checks rppd against 4kTR and gives a unit's kT/C and the
+       comparator pair's input-referred noise; the datasheet combines them.
+     - The noise bench at every corner, printed only.
+   * - Q6
+     - Stale notes (compute cell, comparator figures) and duplicated testbenches (model sweep and
+       levels, reset and function stand-ins).
+     - lesser
+     - The notes were rewritten from new runs; one model testbench with +levels and +sweep and
+       one behavioural column stub serve both pairs.
+     - The block notes; tests/test_model.py, tests/test_sweep.py, tests/test_seqreset.py and
+       tests/test_function_wrapper.py.
+   * - C2
+     - CI took 223 to 292 core-minutes, 112 to 146 minutes on a 2-core machine.
+     - serious
+     - CI_FIX
+     - CI_COVER
