@@ -63,7 +63,6 @@ xcol vdd 0 VREF CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WLS0 W
 .nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}
 .nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0
 
-* DOUT into a register input
-xload_n dout_b DOUT 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xload_p dout_b DOUT vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xload_c dout_b 0 cparasitic c=2f
+* DOUT into the sequencer: 58.5 fF of cell inputs in its synthesised netlist, and 100 um of Metal2
+* at 0.169 fF/um to its pin
+xload DOUT 0 cparasitic c=75.4f

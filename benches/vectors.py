@@ -124,6 +124,13 @@ def timed_text(lines, title):
 PINS = [f"A{row}" for row in range(16)] + [f"WLS{row}" for row in range(16)] + ["WEN", "DIN"] + [f"TH{bit}" for bit in range(6)]
 
 
+DOUT_LOAD = [
+    "* DOUT into the sequencer: 58.5 fF of cell inputs in its synthesised netlist, and 100 um of Metal2",
+    "* at 0.169 fF/um to its pin",
+    "xload DOUT 0 cparasitic c=75.4f",
+]
+
+
 def drive():
     """Bridges with real edges, a 1 kOhm rppd from each source, the reference, the clock and DOUT's load."""
     digital = " ".join(f"{pin.lower()}_d" for pin in PINS)
@@ -156,9 +163,7 @@ def drive():
         ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
         ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
         "",
-        "* DOUT into the sequencer: 58.5 fF of cell inputs in its synthesised netlist, and 100 um of Metal2",
-        "* at 0.169 fF/um to its pin",
-        "xload DOUT 0 cparasitic c=75.4f",
+        *DOUT_LOAD,
     ]
     return "\n".join(lines) + "\n"
 
@@ -196,10 +201,7 @@ def energy_drive():
         ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
         ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
         "",
-        "* DOUT into a register input",
-        "xload_n dout_b DOUT 0 0 sg13_lv_nmos w=0.3u l=0.13u",
-        "xload_p dout_b DOUT vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
-        "xload_c dout_b 0 cparasitic c=2f",
+        *DOUT_LOAD,
     ]
     return "\n".join(lines) + "\n"
 
