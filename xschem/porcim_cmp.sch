@@ -24,9 +24,9 @@ T {reset high: both outputs high hold the nand latch} 640 -330 0 0 0.2 0.2 {}
 T {output inverter on qb, the kit's inv_4 sizes:
 DOUT drives 75 fF, the sequencer's 58.5 fF of
 cell inputs and 100 um of Metal2, in about 0.15 ns} 1320 -330 0 0 0.2 0.2 {}
-T {o-driven nmos at the bottom of each stack,
-so the load on setb and resetb does not
-depend on the stored state} 860 60 0 0 0.2 0.2 {}
+T {setb- and resetb-driven nmos at the bottom
+of each stack, sources at vss; the stored
+state drives the upper one} 860 60 0 0 0.2 0.2 {}
 T {setb- and resetb-driven devices and the q-driven nmos w 2u, 2 fingers:
 the path from the latch to DOUT, equal loads on setb
 and resetb; qb-driven devices w 1u, light on qb} 860 120 0 0 0.2 0.2 {}

@@ -44,7 +44,7 @@ The mismatch parameters of the PDK give 2.2 mV / sqrt(W L) for each PMOS thresho
 
 ## Verification
 
-The comparator testbench (benches/comparator.sp) runs one comparator at the low and then at the high common mode in one transient, so both offsets come from the same mismatch draw. INN is a porcim_dac whose vref comes from the bench's 0.5 V through a 1 kOhm rppd, at code 8 (52.6 mV) for nine cycles and at code 63 (414 mV) for nine more, with one clearing cycle between. INP is a porcim_carray line (extracted) with SH from a copy of the phase generator's SH stage, RSTL low, and the sixteen D inputs tied to a bench target through a 2 um rppd. The compute switches load the line from D while CMPCLK is low and ramp off 2 ns before each CMPCLK rise, so the line floats through the decision as in the column. CMPCLK comes from a copy of the phase generator's CMPCLK stage (NOR and two inverters) on an eight-segment copy of the share timer, every 20 ns and high for about 7.5 ns. DOUT drives a kit cparasitic of 75.4 fF, the sequencer's load, as in the column testbenches.
+The comparator testbench (benches/comparator.sp) runs one comparator at the low, the high and the middle common mode in one transient, so the three offsets come from the same mismatch draw. INN is a porcim_dac whose vref comes from the bench's 0.5 V through a 1 kOhm rppd, at code 8 (52.6 mV) for nine cycles, at code 63 (414 mV) for nine more and at code 32, where the tap's source impedance is highest, for the last nine, with a clearing cycle ahead of each change of code. INP is a porcim_carray line (extracted) with SH from a copy of the phase generator's SH stage, RSTL low, and the sixteen D inputs tied to a bench target through a 2 um rppd. The compute switches load the line from D while CMPCLK is low and ramp off 2 ns before each CMPCLK rise, so the line floats through the decision as in the column. CMPCLK comes from a copy of the phase generator's CMPCLK stage (NOR and two inverters) on an eight-segment copy of the share timer, every 20 ns and high for about 7.5 ns. DOUT drives a kit cparasitic of 75.4 fF, the sequencer's load, as in the column testbenches.
 
 At each common mode the first cycle aims 30 mV above VTH with DOUT low, the second 30 mV below, for the delays. A binary search from VTH follows, moving 20 mV after its first decision and halving the move each cycle, integrated from DOUT so that the search follows the comparator's own decisions. scripts/comparator.py takes INP - INN where CMPCLK is still below 5 % of its swing and the decision at the end of the high phase. The trip point lies midway between the highest input decided low and the lowest decided high. A run fails when an input decided low lies more than 0.5 mV above one decided high, when DOUT changes between a CMPCLK fall and the next rise, or when the clearing cycle decides high. correct_2mv is 1 when no input of 2 mV or more was decided wrongly. The delay runs from the 50 % point of CMPCLK to the 50 % point of DOUT.
 
@@ -82,7 +82,7 @@ In the whole column at tt the first comparator decided high with the line 4.8 mV
 
 The first version of this testbench fed CL through a 20 kOhm rppd and took VTH from an rppd string with capacitors, so neither input had its real impedance, and it reported -1.4 mV. A draft of the present testbench fed CL through a 100 kOhm rppd. Against loading through the compute switches it moved the trip point by 2.3 mV at tt, most likely through the resistor's capacitance to the substrate, so the line is now loaded through its own compute switches. With the replica's share switch gates at VDD, the trip point at ff lay 2.3 mV below that at tt (tail w 4 um), because the line's SH is driven through about 1.2 kOhm. A copy of the SH driver and wire in the replica and the narrower tail bring the difference to about 0.5 mV.
 
-With a NOR latch driven straight from the StrongARM outputs, the decisions alternated over about 6 mV of input at tt and 0.05 V, because the latch's state changed the load on the two outputs. In the present latch the stored state drives the NMOS at the bottom of each NAND stack, so the load on setb and resetb does not depend on it.
+With a NOR latch driven straight from the StrongARM outputs, the decisions alternated over about 6 mV of input at tt and 0.05 V, because the latch's state changed the load on the two outputs. In the present latch setb and resetb each drive the lower NMOS of their NAND stack, whose source sits at VSS, and the stored state drives the upper one.
 
 **DOUT under the sequencer's load.** The NAND latch drove DOUT directly with 1 um devices, and every testbench loaded DOUT with a minimum inverter of about 2 fF. With the sequencer's 75.4 fF the comparator's worst delay at ss grew from 1.29 ns (run cmp_corners3) to 1.68 ns and its trip point at 0.05 V moved from -2.06 to -2.69 mV (run cmp_base). In the cycle bench at ss, 0 C DOUT crossed mid-rail 17.91 ns after CLK with an edge of 0.60 ns, and the cycle came to 18.32 ns against the column's target of 18 ns (run cyc_base). An inverter of inv_4's sizes on qb brought the cycle to 17.95 ns (run cyc_b1), and the setb-, resetb- and q-driven devices of the NAND latch at 2 um to 17.89 ns (run cyc_b2). In the scratch deck an inverter of inv_2's sizes was 0.05 ns slower with a 0.27 ns edge, and one of 1.5 times inv_4's sizes only 0.01 ns faster (run scratch_cmp). The faster output costs some offset at 0.05 V. On the same 30 draws at ss, 85 C the sigma there is 2.15 mV (run cmp_mm), against 1.90 mV for the unbuffered latch under the same load (run cmp_mm_unbuf) and 1.85 mV for the unbuffered latch with the 2 fF load (CI run C3). Both NMOS stacks of the NAND latch at 2 um gave 2.12 mV (run cmp_mm_sym), so the difference between the stacks is not its cause. The output inverter without the wider NAND devices was not run with mismatch.
 
