@@ -83,6 +83,7 @@ test: packages build
 
 signoff: build
 	signoff run signoff/carray.toml
+	signoff run signoff/leaves.toml
 	signoff run signoff/porcim.toml
 
 check: test signoff

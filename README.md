@@ -89,7 +89,7 @@ where they are missing. The PDK is found under
 |---|---|
 | `make` | netlists the leaves, draws the array, runs the levels bench at typical and plots the transfer to `build/transfer_tt.png` |
 | `make layout` | runs the array's Magic script to `build/layout/porcim_carray.gds` and the project's LU.b and wide-line spacing check on it |
-| `make check` | the tests under `tests/`, then `signoff run` on `signoff/carray.toml` and `signoff/porcim.toml`, whole |
+| `make check` | the tests under `tests/`, then `signoff run` on `signoff/carray.toml`, `signoff/leaves.toml` and `signoff/porcim.toml`, whole |
 | `make ramp-sweep` | the gate driver's bias resistor swept at ss and ff (pedestal against ramp rate) |
 | `make history` | the history bench at every corner (CI runs ff alone) |
 | `make crossings` | every block's shortest bench once at six crossings of the operating window, tabled in `build/crossings/crossings.md` (`JOBS=N` sets the runs at a time, nproc by default) |
