@@ -230,7 +230,8 @@ was drawn. A finding whose test is not built yet names the pending row that hold
        operation as energy_max_pj. The energy was won back in the phase generator's write
        slicer, the gate driver's bias, the DAC's first level, decoders and string, and the row
        selects (column note, Energy).
-     - The energy row with the pins counted, ENERGY_ROW.
+     - The energy row with the pins counted: 1.766 pJ at tt, 2.094 pJ at full activity (CI run
+       C5).
    * - P2
      - DOUT was timed into one minimum inverter (about 2 fF) while the sequencer hangs 22 cell
        inputs (58.5 fF) on it; with that load the cycle at ss, 0 C was 18.21 ns.
@@ -238,7 +239,8 @@ was drawn. A finding whose test is not built yet names the pending row that hold
      - An output inverter of the kit's inv_4 sizes in the comparator; every column bench loads
        DOUT with 58.5 fF and 100 um of Metal2 (75.4 fF); the flow's DOUT delay and driving cell
        come from the measured DOUT at ss.
-     - The cycle row, CYCLE_ROW; the flow rows.
+     - The cycle row, 17.87 ns at ss, 0 C (C5); the flow rows, 0.037 ns of slack at the slow
+       corner.
    * - P3
      - The cycle bench took codes 2 mV from each level, measured from zero, while the comparator
        trips 2.1 to 2.7 mV below zero, and never timed a mid-scale step after the DAC's slowest
@@ -252,7 +254,7 @@ was drawn. A finding whose test is not built yet names the pending row that hold
        (eq. 8 argument 0.36 at ss), so the pedestal is met by cancellation.
      - serious
      - Goes with the ramp that tracks the corners and the gate driver's layout.
-     - Pending (gdrv-layout); the pedestal row, PEDESTAL_ROW.
+     - Pending (ramp-tracking); the pedestal row, 0.185 LSB at ss (C5).
    * - P5
      - The crossings ran only the pedestal, phase and cycle benches, and never fast and hot at
        1.08 V nor ss at 85 C with bcs passives.
@@ -300,5 +302,10 @@ was drawn. A finding whose test is not built yet names the pending row that hold
    * - C2
      - CI took 223 to 292 core-minutes, 112 to 146 minutes on a 2-core machine.
      - serious
-     - CI_FIX
-     - CI_COVER
+     - The function bench writes its pattern in two cycles and stops at its report (126 cycles
+       in place of 145). A 0.2 ns step cap, KLU and looser absolute tolerances were measured on
+       one levels run and not taken. Taking the DAC's decoders out of the transistor netlist
+       cut a levels run by 9 %; moving them into the sequencer is the planned fix. C5 came to
+       285 core-minutes, with the mid-scale comparator search, the new cycle cases and the
+       leaves configuration added.
+     - Pending (ci-time); the bench-cost table of the README.

@@ -29,44 +29,53 @@ seq (SystemVerilog): registers the inputs; test mode writes ones, steps the coun
 The compute array is drawn (layout/porcim_carray.tcl), and every bench simulates it as its
 capacitance extraction. Every other leaf is simulated from its schematic with the kit's wire-load
 estimates, so the rows that ask for an extracted layout are met on schematic leaves with the
-extracted array, not on an extracted column. The transfer at tt (levels bench, C2):
+extracted array, not on an extracted column. Each further leaf is judged alone in
+`signoff/leaves.toml` once it is drawn; until then its rows and its layout stand in
+`signoff/pending`. The transfer at tt (levels bench, C2):
 
 ![transfer at tt](doc/transfer_tt.png)
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
-| levels | at most 0.25 LSB | 0.011 LSB (tt 0.010) | fs | schematic leaves, extracted array | met |
-| carray_levels | at most 0.25 LSB | 0.016 LSB (tt 0.013) | ss | extracted array alone | met |
-| levels_mismatch | at most 0.5 LSB | 0.016 LSB, worst of 60 | ss, 85 C, sample 10 | schematic leaves, extracted array | met |
-| levels_mismatch_stretch | at most 0.35 LSB | 0.016 LSB, as above | ss, 85 C | schematic leaves, extracted array | met (stretch) |
+| levels | at most 0.25 LSB | 0.013 LSB (tt 0.013) | fs | schematic leaves, extracted array | met |
+| carray_levels | at most 0.25 LSB | 0.034 LSB | tt | extracted array alone | met |
+| levels_mismatch | at most 0.5 LSB | 0.015 LSB, worst of 60 | ss, 0 C, sample 19 | schematic leaves, extracted array | met |
+| levels_mismatch_stretch | at most 0.35 LSB | 0.015 LSB, as above | ss, 0 C | schematic leaves, extracted array | met (stretch) |
 | levels_monotonic | 1 | 1 in all 60 samples | ss, 0 and 85 C | schematic leaves, extracted array | met |
 | dac_monotonic | 1 | 1 in all 60 samples | ss, 0 and 85 C | schematic | met |
-| comparator_offset | reported, sigma | 1.61 mV at 0 C, 1.81 mV at 85 C | ss | schematic leaves, extracted array | reported (stretch) |
-| pedestal | at most 0.25 LSB | 0.181 LSB (tt 0.100) | ss | schematic leaves, extracted array | met |
+| comparator_offset | reported, sigma | 1.74 mV at 0 C, 2.07 mV at 85 C | ss | schematic leaves, extracted array | reported (stretch) |
+| pedestal | at most 0.25 LSB | 0.185 LSB (tt 0.113) | ss | schematic leaves, extracted array | met |
 | hold_margin | at least 120 mV | 388 mV, worst of 150 | ff, 1.08 V, 85 C | schematic | met |
-| cycle | at most 20 ns | 17.72 ns | ss, 0 C | schematic leaves, extracted array | met |
-| cycle_stretch | at most 10 ns | 11.79 ns at best | ff, 0 C | schematic leaves, extracted array | missed (stretch) |
-| energy | at most 2 pJ | 1.974 pJ | tt | schematic leaves, extracted array | met |
+| cycle | at most 20 ns | 17.87 ns | ss, 0 C | schematic leaves, extracted array, DOUT into 75.4 fF | met |
+| cycle_stretch | at most 10 ns | 11.81 ns at best | ff, 0 C | schematic leaves, extracted array | missed (stretch) |
+| energy | at most 2 pJ | 1.766 pJ, with the pins | tt | schematic leaves, extracted array | met |
 | function_typ | 1 | 1 | tt | schematic leaves, extracted array | met |
 | function | 1 | 1 at every corner | every corner | schematic leaves, extracted array | met |
-| model | at most 0.15 LSB | 0.093 LSB (tt 0.074) | fs | model against schematic leaves, extracted array | met |
+| model | at most 0.15 LSB | 0.101 LSB (tt 0.066) | fs | model against schematic leaves, extracted array | met |
 | logic_bench | 0 | 0 failures | tt | RTL with the model, Icarus | met |
 | logic_reset | 0 | 0 unknown output bits | tt | RTL, Icarus | met |
 | flow_violations | 0 | 0 | slow, fast | routed sequencer | met |
-| flow_slack_slow | at least 0 ns | 0.042 ns | slow | routed sequencer | met |
-| flow_slack_fast | at least 0 ns | 0.104 ns | fast | routed sequencer | met |
-| comparator_offset_low (project) | at most 3 mV sigma | 1.85 mV | ss, 85 C | schematic leaves, extracted array | met |
-| comparator_offset_high (project) | at most 3 mV sigma | 1.46 mV | ss, 85 C | schematic leaves, extracted array | met |
-| range_margin (project) | at least 2 codes | 3.27 codes | ss | schematic leaves, extracted array | met |
-| range_margin_mismatch (project) | at least 2 codes | 3.17 codes, worst of 60 | ss, 0 C, sample 10 | schematic leaves, extracted array | met |
-| levels_history (project) | at most 0.25 LSB | 0.024 LSB | ff | schematic leaves, extracted array | met |
+| flow_slack_slow | at least 0 ns | 0.037 ns | slow | routed sequencer | met |
+| flow_slack_fast | at least 0 ns | 0.101 ns | fast | routed sequencer | met |
+| comparator_offset_low (project) | at most 3 mV sigma | 2.07 mV | ss, 85 C | schematic leaves, extracted array | met |
+| comparator_offset_high (project) | at most 3 mV sigma | 1.51 mV | ss, 85 C | schematic leaves, extracted array | met |
+| comparator_offset_mid (project) | at most 3 mV sigma | 1.71 mV | ss, 85 C | schematic leaves, extracted array | met |
+| range_margin (project) | at least 2 codes | 3.24 codes | ss | schematic leaves, extracted array | met |
+| range_margin_mismatch (project) | at least 2 codes | 3.15 codes, worst of 60 | ss, 0 C, sample 10 | schematic leaves, extracted array | met |
+| levels_history (project) | at most 0.25 LSB | 0.022 LSB | ff | schematic leaves, extracted array | met |
 | write_skew (project) | 1 | 1 | ff | schematic leaves, extracted array | met |
+| leaves_dac_monotonic | 1 | 1 at every corner | every corner | schematic DAC alone | pending, not drawn |
+| leaves_comparator_offset | reported | -1.67 to -2.03 mV | every corner | schematic comparator alone | reported, not drawn |
+| leaves_hold_margin | at least 120 mV | 403 mV (no mismatch) | ff, 1.08 V, 85 C | schematic bitcell alone | pending, not drawn |
 
-Every figure comes from C3, the CI run of commit c3a6b32 (`.ci/run` on a clean clone with an
-empty HOME, `signoff run` on both configurations on 8 cores, 2026-12-26), which ended SIGNOFF
-PASS on both. The transistor figures equal those of C2, the CI run of commit 9cd8264, to the
-last digit. The cycle row is timed at 0 and 85 C at each corner. The crossings of the operating
-window (`make crossings`) and the ramp sweep are recorded in the column and gate driver notes.
+Every figure comes from C5, the CI run of commit 3376b8c (`.ci/run` on a clean clone with an
+empty HOME, 8 cores, 2026-12-26), which ended SIGNOFF PASS on porcim and carray and SIGNOFF OPEN
+on leaves, whose only open items are its undrawn leaves. The energy counts the charge that the
+40 inputs and CLK draw through the kit's inverters, and is 2.094 pJ at full activity (a write
+that flips a cell, a code step between 0 and 63, all sixteen activations toggling). The cycle is
+timed at 0 and 85 C at each corner, with DOUT driving the sequencer's 58.5 fF of cell inputs and
+an estimated 100 um of Metal2. The crossings of the operating window (`make crossings`) are
+recorded in the column note, the ramp sweep in the gate driver note.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. CI prints that list. The datasheet (`doc/datasheet.md`) gives every row with its minimum,
@@ -116,30 +125,44 @@ where they are missing. The PDK is found under
 
 ## Bench cost
 
-Core-minutes of each bench in C4, the CI run of commit 463f28a (SIGNOFF PASS on both
-configurations, the same benches as C3), summed from the time spans of its run folders' files,
-faults included.
+Core-minutes of each bench in C5, summed from the time spans of its run folders' files, faults
+included.
 
 | bench | runs | core-minutes | a run |
 |---|---|---|---|
-| levels | 65 | 93.4 | 1.44 |
-| function | 5 | 48.7 | 9.75 |
-| comparator | 60 | 21.6 | 0.36 |
-| cycle | 10 | 16.4 | 1.64 |
-| dac | 60 | 10.5 | 0.18 |
-| model | 5 | 7.9 | 1.58 |
-| fault rowdrv_pass_length (model row) | 5 | 6.1 | 1.22 |
-| history | 1 | 5.0 | 5.0 |
+| levels | 65 | 107.5 | 1.65 |
+| function | 5 | 44.7 | 8.93 |
+| comparator | 60 | 43.8 | 0.73 |
+| cycle | 10 | 31.6 | 3.16 |
+| dac | 60 | 15.7 | 0.26 |
+| fault rowdrv_pass_length (model row) | 5 | 9.2 | 1.84 |
+| model | 5 | 9.1 | 1.83 |
+| history | 1 | 5.5 | 5.5 |
+| energy | 1 | 4.1 | 4.1 |
 | seqflow | 1 | 3.4 | 3.4 |
-| energy | 1 | 2.9 | 2.9 |
-| pedestal | 5 | 2.1 | 0.43 |
-| hnm | 150 | 1.9 | 0.01 |
-| fault gdrv_mirror_length (pedestal row) | 5 | 1.8 | 0.37 |
-| write_skew | 1 | 0.4 | 0.45 |
-| carray | 5 | 0.4 | 0.08 |
+| leaves: comparator, dac, hnm | 15 | 4.2 | 0.28 |
+| fault gdrv_mirror_length (pedestal row) | 5 | 2.1 | 0.42 |
+| pedestal | 5 | 2.1 | 0.42 |
+| hnm | 150 | 1.2 | 0.01 |
+| carray | 5 | 0.7 | 0.14 |
+| write_skew | 1 | 0.5 | 0.48 |
 | seqbench, seqreset, fault seq_last_bit | 3 | 0.0 | 0.01 |
 
-The whole run came to 223 core-minutes and took 33 minutes of wall time on 8 cores, within the
-240 core-minutes that a 2-core machine gives in CI's 120 minutes, with little margin. C3 ran the
-same benches in 286 core-minutes while the machine showed about 25 % of its CPU time stolen by
-its host, so the time of a run varies by up to a third between CI runs on this machine.
+The whole run came to 285 core-minutes and 42 minutes of wall time on 8 cores. That is more than
+the 240 core-minutes that a 2-core machine has in CI's 120 minutes, and far above the 170 that
+leave room for the other leaves' extraction, so it stands in the pending list (ci-time). Against
+C4 (223 core-minutes) the comparator bench gained its mid-scale search (29 cycles in place of
+19), the cycle bench its count 8 cases and probe (22 cycles in place of 14), the levels bench
+its mixed weights (2 % more iterations), and the leaves configuration came in. Some runs also
+took longer than in C4 with no change that explains it (a dac run 0.26 against 0.18 minutes, a
+levels run 1.65 against 1.44), while the pedestal runs took the same. The function bench writes its
+pattern in two cycles and stops at its report, 126 cycles in place of 145.
+
+Three ways to cut the cost per run were measured on one levels run and not taken (run folders
+e1, ffa to ffe, nodec): a 0.2 ns step cap cut the Newton iterations by 10 % at ff, with the
+levels within 0.17 mV, but a 0.2 ns cap had stopped the levels bench at ff with timestep too
+small before; KLU cut the run by 3.5 to 5.6 %, with the levels within 0.13 mV, but the kit marks
+it as unreliable; abstol 1e-10 with vntol 10 uV cut 3 % more. Taking the DAC's decoders out of
+the transistor netlist cut a levels run by 9 %, and they are about half of the devices of the
+comparator and dac benches; moving them into the sequencer, with their energy counted in the
+energy bench, is the change of architecture that can bring the run near 170 core-minutes.

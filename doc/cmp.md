@@ -68,7 +68,19 @@ The offsets are systematic and lie within 1.4 mV of each other at the two common
 | offset at 0.41 V, range | -3.8 to +0.9 mV | -3.9 to +1.4 mV |
 | delay, worst | 1.50 ns | 1.51 ns |
 
-The project rows comparator_offset_low and comparator_offset_high hold both sigmas to 3 mV. The CI run repeats the mismatch run, and the README gives its figures.
+The same mismatch run in CI run C5, with the mid-scale search added and the 10.3 kOhm string of the present DAC, gave a value in all 60 samples:
+
+| figure | ss, 0 C | ss, 85 C |
+|---|---|---|
+| offset at 0.05 V, mean and sigma | -1.55 mV, 1.73 mV | -1.09 mV, 2.07 mV |
+| offset at 0.05 V, range | -5.2 to +1.3 mV | -5.5 to +2.2 mV |
+| offset at 0.41 V, mean and sigma | -1.27 mV, 1.25 mV | -1.20 mV, 1.51 mV |
+| offset at 0.41 V, range | -3.6 to +1.0 mV | -3.8 to +1.5 mV |
+| offset at code 32, mean and sigma | -1.34 mV, 1.42 mV | -1.06 mV, 1.71 mV |
+| offset at code 32, range | -4.2 to +1.4 mV | -4.5 to +1.8 mV |
+| delay, worst | 1.5 ns | 1.5 ns |
+
+The project rows comparator_offset_low, comparator_offset_high and comparator_offset_mid hold the three sigmas to 3 mV.
 
 ## Design failures
 

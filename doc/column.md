@@ -108,8 +108,9 @@ The phase bench at tt (run phase_tt_c3) gives CMPCLK 12.78 ns after CLK and puts
 the phase generator with a write and 0.203 pJ in the gate driver. The DAC's 0 to 32 step settles
 in 13.01 ns at ss, 0 C (12.89 ns before), and in 13.89 ns at ss, 85 C (13.72 ns before, runs dac_ss
 and dac_ss85). The 0.2 LSB pedestal margin kept for the other leaves' extraction still
-holds at ss. The mismatch rows, the function bench, the history bench and the other corners were
-not run after the change.
+holds at ss. With the comparator's output inverter and DOUT's 75.4 fF added, CI run C5 gave
+1.766 pJ with the write, 1.564 pJ without it and 2.094 pJ at full activity, and every row of the
+column at every corner and in the mismatch run was met (README).
 
 ## Cycle
 
@@ -160,9 +161,9 @@ cases are the slowest by about 0.15 ns, because the comparator's PMOS pair has t
 overdrive at the top of the range. The count 8 cases after the DAC's half-range step decide
 within 0.05 ns of the count 1 cases, so the DAC's settling does not set the cycle.
 
-With the sequencer's load and the present criteria the cycle testbench was run at ss and ff only.
-The tt, sf and fs corners, the crossings below and the function testbench were not rerun with
-them.
+CI run C5, with the energy changes and this load together, gave 17.87 ns at ss, 0 C and 17.81 ns at
+85 C, 13.64 and 14.37 ns at tt, 11.81 and 12.64 ns at ff, 14.48 and 14.82 ns at sf and 15.42 and
+16.00 ns at fs, and the function testbench passed at every corner with the same load.
 
 ## Design failures
 

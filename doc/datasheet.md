@@ -72,39 +72,61 @@ resistor and capacitor corners. The cycle is timed at 0 C and at 85 C at each co
 
 ## Characteristics
 
-Every figure comes from CI run C3 (commit c3a6b32, `signoff run` on both configurations, SIGNOFF
-PASS on both), whose transistor figures equal those of C2 (commit 9cd8264). The model bench in
-C3 and run sweep1 of `make sweep` gave the same model figures. "Schematic" means schematic
-leaves with the kit's wire-load estimates and the drawn array as its capacitance extraction,
-"extracted" the drawn array alone, and "model" the real-number model.
+Every figure comes from CI run C5 (commit 3376b8c, `signoff run` on the three configurations,
+SIGNOFF PASS on porcim and carray, SIGNOFF OPEN on leaves with only its undrawn leaves open),
+unless its line names another run. "Schematic" means schematic leaves with the kit's wire-load
+estimates and the drawn array as its capacitance extraction, "extracted" the drawn array alone,
+and "model" the real-number model.
 
 | characteristic | limit | min | typ | max | where the max lies | source | status |
 |---|---|---|---|---|---|---|---|
-| line levels from their fit | at most 0.25 LSB | 0.0075 | 0.0098 | 0.0112 LSB | fs | schematic | met |
-| array levels from their fit, array alone | at most 0.25 LSB | 0.0124 | 0.0127 | 0.0163 LSB | ss | extracted | met |
-| mismatch levels from each sample's fit (60 samples) | at most 0.5 LSB (stretch 0.35) | 0.0058 | | 0.0160 LSB | ss, 85 C | schematic | met |
+| line levels from their fit | at most 0.25 LSB | 0.0046 | 0.0125 | 0.0127 LSB | fs | schematic | met |
+| array levels from their fit, array alone | at most 0.25 LSB | 0.0178 | 0.0335 | 0.0335 LSB | tt | extracted | met |
+| mismatch levels from each sample's fit (60 samples) | at most 0.5 LSB (stretch 0.35) | 0.0062 | | 0.0154 LSB | ss, 0 C | schematic | met |
 | levels monotonic, every mismatch sample | 1 | 1 | | 1 | | schematic | met |
 | threshold taps monotonic, every mismatch sample | 1 | 1 | | 1 | | schematic | met |
-| comparator offset, sigma at 0.05 V | at most 3 mV | 1.62 | | 1.85 mV | ss, 85 C | schematic | met |
-| comparator offset, sigma at 0.41 V | at most 3 mV | 1.27 | | 1.46 mV | ss, 85 C | schematic | met |
-| signal-dependent pedestal | at most 0.25 LSB | 0.064 | 0.100 | 0.181 LSB | ss | schematic | met |
-| bitcell hold noise margin, 1.08 V, 85 C, 150 samples | at least 120 mV | 388 | | 451 mV | ff | schematic | met |
-| cycle to a captured decision | at most 20 ns (stretch 10) | 11.79 | 13.63 | 17.72 ns | ss, 0 C | schematic | met (stretch missed) |
-| energy per operation, with a write | at most 2 pJ | | 1.974 pJ | | tt | schematic | met |
-| range margin above tap 0 and below tap 63 | at least 2 codes | 3.27 | 4.65 | 4.97 codes | min at ss | schematic | met |
-| range margin, every mismatch sample | at least 2 codes | 3.17 | | 3.39 codes | min at ss, 0 C | schematic | met |
-| levels after both ends of the range | at most 0.25 LSB | | | 0.024 LSB | ff | schematic | met |
+| comparator offset, sigma at 0.05 V | at most 3 mV | 1.73 | | 2.07 mV | ss, 85 C | schematic | met |
+| comparator offset, sigma at 0.41 V | at most 3 mV | 1.25 | | 1.51 mV | ss, 85 C | schematic | met |
+| comparator offset, sigma at code 32 | at most 3 mV | 1.42 | | 1.71 mV | ss, 85 C | schematic | met |
+| signal-dependent pedestal | at most 0.25 LSB | 0.053 | 0.113 | 0.185 LSB | ss | schematic | met |
+| bitcell hold noise margin, 1.08 V, 85 C, 150 samples | at least 120 mV | 388 | | 451 mV | min at ff | schematic | met |
+| cycle to a captured decision, DOUT into 75.4 fF | at most 20 ns (stretch 10) | 11.81 | 13.64 | 17.87 ns | ss, 0 C | schematic | met (stretch missed) |
+| energy per operation, with a write and the pins | at most 2 pJ | | 1.766 pJ | | tt | schematic | met |
+| energy at full activity, with the pins | reported | | 2.094 pJ | | tt | schematic | reported |
+| range margin above tap 0 and below tap 63 | at least 2 codes | 3.24 | 4.60 | 5.01 codes | min at ss | schematic | met |
+| range margin, every mismatch sample | at least 2 codes | 3.15 | | 3.37 codes | min at ss, 0 C | schematic | met |
+| levels after both ends of the range | at most 0.25 LSB | | | 0.022 LSB | ff | schematic | met |
 | write with DIN 0.7 ns ahead of its row select | 1 | | 1 | | ff | schematic | met |
 | whole column with the sequencer, pattern and test mode | 1 | 1 | 1 | 1 | every corner | schematic | met |
-| model against the transistors, worst level | at most 0.15 LSB | 0.046 | 0.074 | 0.093 LSB | fs | model | met |
+| model against the transistors, worst level | at most 0.15 LSB | 0.038 | 0.066 | 0.101 LSB | fs | model | met |
 | sequencer bench around the model, failed checks | 0 | | 0 | | tt | logic | met |
 | sequencer outputs unknown after reset | 0 | | 0 | | tt | logic | met |
 | sequencer flow: routing, antenna and DRC violations | 0 | | 0 | | slow, fast | routed sequencer | met |
-| sequencer slack, 5 % derate, 50 MHz | at least 0 ns | 0.042 | | 0.104 ns | min at slow | routed sequencer | met |
+| sequencer slack, 5 % derate, 50 MHz | at least 0 ns | 0.037 | | 0.101 ns | min at slow | routed sequencer | met |
 
-The level step is 23.26 mV at tt, level 0 lies at 32.8 mV and level 16 at 404.9 mV. The energy
-without the write is 1.719 pJ. The stretch cycle of 10 ns is missed at every corner, by 1.8 ns at
-ff, 0 C.
+The level step is 23.45 mV at tt. Count 0 to 15 carry row 15 with its activation high and a 0 in
+its cell, so one unit is held at ground through the bitcell's read port in every level below 16.
+The energy without the write is 1.564 pJ. The full-activity operation writes a cell so that it
+flips, steps the code between 0 and 63 and toggles all sixteen activations with every weight at
+1. The stretch cycle of 10 ns is missed at every corner, by 1.8 ns at ff, 0 C.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so these are
+estimates from .noise (benches/noise.sp, runs noise_tt to noise_fs, signoff sim, schematic). The
+kit's rppd makes thermal noise: a string unit gives 1.00 times 4kTR at every corner.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| one unit's sampled noise, compute switch and C_u | 414 uV | 377 uV | 475 uV | 395 uV | 453 uV |
+| comparator pair, input-referred density | 10.9 nV/rtHz | 11.5 nV/rtHz | 11.8 nV/rtHz | 10.7 nV/rtHz | 14.5 nV/rtHz |
+| comparator, over 1 GHz (a 0.5 ns integration) | 344 uV | 364 uV | 373 uV | 338 uV | 460 uV |
+
+At the decision the line holds sixteen units' sampled charge on about 475 fF (C_u times vref_i
+over the level step), 4 x 414 uV x 24.6 / 475 = 86 uV at tt, and the reset switch's own kT/C of
+93 uV. VTH carries the replica of the line, so its string tap adds about the same kT/C. With the
+comparator the total is about 0.38 mV rms at tt and 0.49 mV at fs, 0.016 and 0.021 of a level
+step. These are hand sums of the .noise figures, not a simulation of the sampled system.
 
 ## Plots
 
@@ -119,8 +141,10 @@ phase1 of the phase bench at tt (timing) and run sweep1 of `make sweep` (thresho
 ## Pedestal against the ramp rate
 
 The gate driver's bias resistor sets the ramp. The sweep (`make ramp-sweep`, run rs1, schematic)
-shows the pedestal at ss falling and at ff rising as the ramp slows. The design point is
-RB = 130 um, with ramps of 0.65 V/ns at ss and 1.19 V/ns at ff.
+shows the pedestal at ss falling and at ff rising as the ramp slows. The sweep was run with
+the earlier bias (RB = 130 um). The bias now runs at half the current into a mirror of twice the
+ratio (RB = 230 um) with the same ramp, 0.66 V/ns at ss and 1.23 V/ns at ff (pedestal bench, C5),
+and the sweep has not been run again.
 
 ![pedestal against the ramp rate](ds_pedestal.png)
 
@@ -164,6 +188,6 @@ first code with DOUT low rises strictly with the count.
 ## Not characterised
 
 The column is not drawn beyond the compute array, so no row is judged on an extracted column.
-The noise of the line and of the comparator was not estimated. The mismatch run covers the
-levels, the taps, the comparator and the bitcell at ss only. The model leaves out settling
-history, mismatch and the comparator's kick-back.
+The mismatch run covers the levels, the taps, the comparator and the bitcell at ss only. The
+model leaves out settling history, mismatch and the comparator's kick-back. The noise figures
+are estimates (see Noise).
