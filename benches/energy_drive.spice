@@ -59,7 +59,8 @@ xdth5 TH5 th5_b vdd 0 sg13g2_inv_1
 * column
 xcol vdd 0 VREF CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 WLS0 WLS1 WLS2 WLS3 WLS4 WLS5 WLS6 WLS7 WLS8 WLS9 WLS10 WLS11 WLS12 WLS13 WLS14 WLS15 WEN DIN TH0 TH1 TH2 TH3 TH4 TH5 DOUT porcim_column
 
-* latches at their idle state, so that the operating point starts the same way
+* latches at their idle state, so that every sample's operating point starts the same way
+* the run latch clears itself within one cycle in silicon, so it needs no power-up reset
 .nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}
 .nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0
 

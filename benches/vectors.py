@@ -124,7 +124,24 @@ def timed_text(lines, title):
 PINS = [f"A{row}" for row in range(16)] + [f"WLS{row}" for row in range(16)] + ["WEN", "DIN"] + [f"TH{bit}" for bit in range(6)]
 
 
-DOUT_LOAD = [
+SUPPLY = [
+    "* supply and reference",
+    "vdd vdd 0 {vdd}",
+    "vref vref_src 0 {vref}",
+    "xsource vref_src VREF 0 rppd w=1u l=3.6u",
+    "",
+]
+
+COLUMN = [
+    "",
+    "* column",
+    f"xcol vdd 0 VREF CLK {' '.join(PINS)} DOUT porcim_column",
+    "",
+    "* latches at their idle state, so that every sample's operating point starts the same way",
+    "* the run latch clears itself within one cycle in silicon, so it needs no power-up reset",
+    ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
+    ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
+    "",
     "* DOUT into the sequencer: 58.5 fF of cell inputs in its synthesised netlist, and 100 um of Metal2",
     "* at 0.169 fF/um to its pin",
     "xload DOUT 0 cparasitic c=75.4f",
@@ -139,11 +156,7 @@ def drive():
         "* bench drive around the column, typed out by benches/vectors.py",
         ".include ../netlist/porcim_column.spice",
         "",
-        "* supply and reference",
-        "vdd vdd 0 {vdd}",
-        "vref vref_src 0 {vref}",
-        "xsource vref_src VREF 0 rppd w=1u l=3.6u",
-        "",
+        *SUPPLY,
         "* clock, 50 MHz",
         "vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)",
         "xrclk clk_src CLK 0 rppd w=1u l=3.6u",
@@ -153,19 +166,7 @@ def drive():
         f"abridge [{digital}] [{bridged}] register_edge",
     ]
     lines += [f"xr{pin.lower()} {pin.lower()}_s {pin} 0 rppd w=1u l=3.6u" for pin in PINS]
-    lines += [
-        "",
-        "* column",
-        f"xcol vdd 0 VREF CLK {' '.join(PINS)} DOUT porcim_column",
-        "",
-        "* latches at their idle state, so that every sample's operating point starts the same way",
-        "* the run latch clears itself within one cycle in silicon, so it needs no power-up reset",
-        ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
-        ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
-        "",
-        *DOUT_LOAD,
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + COLUMN) + "\n"
 
 
 def energy_drive():
@@ -177,11 +178,7 @@ def energy_drive():
         ".include ../netlist/porcim_column.spice",
         ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         "",
-        "* supply and reference",
-        "vdd vdd 0 {vdd}",
-        "vref vref_src 0 {vref}",
-        "xsource vref_src VREF 0 rppd w=1u l=3.6u",
-        "",
+        *SUPPLY,
         "* clock, 50 MHz, inverted into the last inverter of its tree",
         "vclk clk_b 0 pulse({vdd} 0 0 100p 100p 9.9n 20n)",
         "xdclk CLK clk_b vdd 0 sg13g2_inv_1",
@@ -192,18 +189,7 @@ def energy_drive():
         f"abridge [{digital}] [{bridged}] register_stage",
     ]
     lines += [f"xd{pin.lower()} {pin} {pin.lower()}_b vdd 0 sg13g2_inv_1" for pin in PINS]
-    lines += [
-        "",
-        "* column",
-        f"xcol vdd 0 VREF CLK {' '.join(PINS)} DOUT porcim_column",
-        "",
-        "* latches at their idle state, so that the operating point starts the same way",
-        ".nodeset v(xcol.xphase.run)=0 v(xcol.xphase.run_b)={vdd} v(xcol.xphase.line)={vdd} v(xcol.xphase.line_end)={vdd}",
-        ".nodeset v(xcol.xphase.arm)=0 v(xcol.xphase.arm_b)={vdd} v(DOUT)=0",
-        "",
-        *DOUT_LOAD,
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + COLUMN) + "\n"
 
 
 def text(cycles, title):
