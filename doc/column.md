@@ -296,40 +296,42 @@ single point of the window. Each figure is judged against the limit of the row i
 comparator offset and the phase generator's edges have no limit and are reported. The compute
 phase runs from the CS rise to the CSF rise, and CMPCLK is timed from the CLK rise at the pin, both
 in the phase bench. The ss, 1.08 V, 0 C crossing with wcs passives is also the locked ss corner,
-and its figures repeat those of the CI run (cycle 17.72 ns, pedestal 0.181 LSB, range margin 3.27
-codes).
+and its figures repeat those of the CI run C5 (cycle 17.87 ns, pedestal 0.185 LSB, range margin
+3.24 codes).
 
 | crossing | levels (LSB) | range margin (codes) | pedestal (LSB) | compute phase (ns) | CMPCLK after CLK (ns) | cycle (ns) | dac monotonic | comparator offset (mV) | hold margin (mV) | write skew | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | at most 0.25 | at least 2 | at most 0.25 | reported | reported | at most 20 | at least 1 | reported | at least 120 | at least 1 | |
-| ss_wcs_cold (ss, 1.08 V, 0 C, wcs passives) | 0.008 | 3.27 | 0.181 | 9.18 | 16.08 | 17.72 | 1 | -2.05 | 470 | 1 | every figure met |
-| ss_wcs_hot (ss, 1.08 V, 85 C, wcs passives) | 0.009 | 3.29 | 0.193 | 9.07 | 15.82 | 17.69 | 1 | -1.80 | 446 | 1 | every figure met |
-| ss_bcs_hot (ss, 1.08 V, 85 C, bcs passives) | 0.024 | 4.00 | 0.177 | 7.44 | 14.03 | 15.67 | 1 | -2.58 | 446 | 1 | every figure met |
-| ff_bcs_low_hot (ff, 1.08 V, 85 C, bcs passives) | 0.009 | 4.99 | 0.086 | 7.75 | 12.14 | 13.49 | 1 | -3.02 | 403 | 1 | every figure met |
-| ff_wcs_high_cold (ff, 1.32 V, 0 C, wcs passives) | 0.016 | 4.75 | 0.029 | 8.79 | 12.82 | 13.83 | 1 | -2.35 | 499 | 1 | every figure met |
-| ff_bcs_low_cold (ff, 1.08 V, 0 C, bcs passives) | 0.012 | 4.91 | 0.110 | 7.29 | 11.63 | 12.83 | 1 | -2.48 | 428 | 1 | every figure met |
-| worst | 0.024 (ss_bcs_hot) | 3.27 (ss_wcs_cold) | 0.193 (ss_wcs_hot) | 7.29 to 9.18 | 11.63 to 16.08 | 17.72 (ss_wcs_cold) | 1 (every crossing) | -3.02 to -1.80 | 403 (ff_bcs_low_hot) | 1 (every crossing) | |
+| ss_wcs_cold (ss, 1.08 V, 0 C, wcs passives) | 0.009 | 3.24 | 0.185 | 9.20 | 16.10 | 17.87 | 1 | -1.67 | 470 | 1 | every figure met |
+| ss_wcs_hot (ss, 1.08 V, 85 C, wcs passives) | 0.010 | 3.29 | 0.195 | 9.09 | 15.80 | 17.81 | 1 | -1.77 | 446 | 1 | every figure met |
+| ss_bcs_hot (ss, 1.08 V, 85 C, bcs passives) | 0.021 | 3.98 | 0.179 | 7.25 | 13.40 | 15.72 | 1 | -1.94 | 446 | 1 | every figure met |
+| ff_bcs_low_hot (ff, 1.08 V, 85 C, bcs passives) | 0.010 | 5.00 | 0.092 | 7.87 | 12.45 | 13.57 | 1 | -1.40 | 403 | 1 | every figure met |
+| ff_wcs_high_cold (ff, 1.32 V, 0 C, wcs passives) | 0.009 | 4.74 | 0.003 | 8.92 | 12.90 | 13.80 | 1 | -1.83 | 499 | 1 | every figure met |
+| ff_bcs_low_cold (ff, 1.08 V, 0 C, bcs passives) | 0.013 | 4.87 | 0.117 | 7.45 | 11.50 | 12.89 | 1 | -2.48 | 428 | 1 | every figure met |
+| worst | 0.021 (ss_bcs_hot) | 3.24 (ss_wcs_cold) | 0.195 (ss_wcs_hot) | 7.25 to 9.20 | 11.50 to 16.10 | 17.87 (ss_wcs_cold) | 1 (every crossing) | -2.48 to -1.40 | 403 (ff_bcs_low_hot) | 1 (every crossing) | |
 
-Run xr2 (commit 88514e1, schematic leaves with the extracted array, 10 minutes at three runs at a
-time) gave a value for every bench at every crossing, and every judged figure met its limit, so no
-row was added. Run xr1, on the same design files, gave the same figures to the last digit. The
-cycle, the range margin and the pedestal are tightest at ss with wcs passives, as at the locked
-corners, the levels at ss with bcs passives and the hold margin at ff, 1.08 V, 85 C. At the
-crossing where the earliest CMPCLK meets the slowest settling (ff, 1.08 V, 85 C, bcs passives)
-CMPCLK rose 12.14 ns after CLK, while VTH settled to 2.5 mV in 10.29 ns after a half-range code
-step (dac bench, settle_ns), and the cycle bench decided its four cases right in 13.49 ns. At ff,
-1.08 V, 0 C with bcs passives CMPCLK came 11.63 ns after CLK against 9.69 ns of DAC settling. The
-shortest compute phase, 7.29 ns at that crossing, left the units within 0.23 mV of their row level
-when the ramp began (pedestal bench, settle_mv), and the largest distance was 1.04 mV at ss, 1.08
-V, 85 C with wcs passives.
+Run cross_final (commit 3376b8c, the design of CI run C5 with the energy changes and DOUT's load,
+schematic leaves with the extracted array, six runs at a time) gave a value for every bench at
+every crossing, and every judged figure met its limit, so no row was added. The cycle, the range
+margin and the pedestal are tightest at ss with wcs passives, as at the locked corners, the levels
+at ss with bcs passives and the hold margin at ff, 1.08 V, 85 C. At the crossing where the earliest
+CMPCLK meets the slowest settling (ff, 1.08 V, 85 C, bcs passives) CMPCLK rose 12.45 ns after CLK,
+while VTH settled to 2.5 mV in 10.23 ns after a half-range code step (dac bench, settle_ns), and
+the cycle bench decided its six cases right in 13.57 ns. At ff, 1.08 V, 0 C with bcs passives
+CMPCLK came 11.50 ns after CLK against 9.59 ns of DAC settling. The shortest compute phase, 7.25 ns
+at ss, 85 C with bcs passives, left the units within 1.01 mV of their row level when the ramp
+began (pedestal bench, settle_mv), and the largest distance was 1.07 mV at ss, 85 C with wcs
+passives.
 
-The comparator's offset without mismatch lies between -1.80 and -3.02 mV, most negative at the low
-common mode at ff, 1.08 V, 85 C with bcs passives. Because this systematic offset exceeds 2 mV, the
-comparator bench's correct_2mv figure, which no row judges, is 0 at every crossing. The write
-skew case kept the old row at every crossing, with the WLP rise at least 0.43 ns after the old row
-select fell (ff, 1.08 V, 0 C, bcs passives). The cycle bench adds the register's setup time from
-the kit's Liberty file of the crossing's supply, so the ff crossings at 1.08 V carry the slow
-library's 0.22 ns.
+The comparator's offset without mismatch, the worst of its three common modes, lies between
+-1.40 and -2.48 mV, most negative at the low common mode at ff, 1.08 V, 0 C with bcs passives.
+Where it passes 2 mV the comparator bench's correct_2mv figure, which no row judges, is 0 (four of
+the six crossings). The write skew case kept the old row at every crossing. The cycle bench adds
+the register's setup time from the kit's Liberty file of the crossing's supply, so the ff
+crossings at 1.08 V carry the slow library's 0.22 ns.
+
+An earlier run, xr2 (commit 88514e1, before the energy changes and DOUT's load), also met every
+figure, with the cycle at 17.72 ns and the pedestal at 0.193 LSB at worst.
 
 Not run at the crossings: the mismatch samples, the history, energy, function and model benches,
 the sf and fs corners against either passive corner, ss at 1.32 V and ff at 1.32 V, 85 C with wcs
