@@ -91,33 +91,10 @@ xrow15 a15 d15 vref vdd vss row
 * compute until 7 ns, CS ramp from the gate driver, reset off at 10.3 ns, share from 10.8 to 16.5 ns
 vcsf csf_src 0 pulse(0 {vdd} 7n 0.2n 0.2n 10.5n 18n)
 xrcsf csf_src csf vss rppd w=0.5u l=2u b=0
-xgate csf cs vdd vss gate_driver
-
-* the gate driver's schematic, copied device for device because this configuration judges the array alone
-* and a listed schematic leaf would leave its row met on the schematic only; tests/test_bench_copies.py
-* holds the copy to xschem/porcim_gdrv.sch
-.subckt gate_driver CSF CS VDD VSS
-XMI1P CSFB CSF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMI1N CSFB CSF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMI2P EN CSFB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMI2N EN CSFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMBE RBT EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XRB RBT ND VSS rppd w=0.5u l=230u m=1 b=0
-XMB ND NB VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-XMDS ND CSFB NB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMUP CS EN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XMSW CS EN X VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 m=1
-XMR X NB VSS VSS sg13_lv_nmos w=6u l=2u ng=1 m=1
-XMH CS HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMTP TD EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMTS TD EN net1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMTD net1 NB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 m=1
-XCTD TD VSS cap_cmim w=1.14u l=1.14u m=1
-XMHP1 net2 CSFB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMHP2 HOLD TD net2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XMHN1 HOLD CSFB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMHN2 HOLD TD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-.ends
+* the gate driver as netlisted from its schematic; this configuration judges the array alone, and a
+* listed schematic leaf would leave its row met on the schematic only
+.include $ROOT/build/porcim_gdrv.spice
+xgate csf cs vdd vss porcim_gdrv
 
 * CS also drives the phase generator's CS-low detector, its pair device and two gates
 xdetpair vdd cs vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2

@@ -265,8 +265,8 @@ was drawn. A finding whose test is not built yet names the pending row that hold
    * - Q1
      - The carray bench loaded vref_i with 5.27 kOhm and let CS fall at a fixed 1.1 V/ns.
      - lesser
-     - The 64-unit string and a copy of the gate driver, both held to their leaves by
-       tests/test_bench_copies.py, with the CS-low detector's gates on CS.
+     - The 64-unit string, held to the DAC's unit by tests/test_bench_copies.py, and the gate
+       driver's own netlist, with the CS-low detector's gates on CS.
      - The carray_levels row.
    * - Q2
      - The comparator's offset was taken at codes 8 and 63 only, never at mid-scale.

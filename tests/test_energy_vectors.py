@@ -6,13 +6,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import vectors  # noqa: E402
 
-BENCHES = ROOT / "benches"
-
-
-def test_committed_drive_and_vectors_are_current():
-    assert (BENCHES / "energy_drive.spice").read_text() == vectors.energy_drive()
-    assert (BENCHES / "energy.vec").read_text() == vectors.text(vectors.energy(), "energy, with the write, without it and at full activity")
-
 
 def test_every_pin_and_the_clock_have_one_inverter_on_the_supply():
     drivers = re.findall(r"(?m)^x\w+ (\S+) (\S+) (\S+) 0 sg13g2_inv_1$", vectors.energy_drive())

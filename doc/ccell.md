@@ -62,7 +62,7 @@ CS couples 0.011 fF and SH 0.016 fF into each T, against 0.17 fF of gate overlap
 
 `signoff run signoff/carray.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the carray testbench at every corner on the extracted array, and the planted fault. The last run signed off with no DRC error, 55 devices and 21 ports matched, and the levels below, in 10 s of wall time on 8 cores.
 
-The carray testbench (benches/carray.sp, scripts/carray.py) drives the array alone as in the column. Each D is pulled to vref_i or ground by a copy of the row driver's AL stage and the bitcell's read port (M7 with its gate at VDD, M8 off). vref_i comes from 0.5 V through 1 kOhm and is loaded by the threshold string's 64 units (10.3 kOhm), held to the DAC's unit by the same test. CS comes from a copy of the gate driver, device for device, driven by CSF through rppd and loaded by the gates of the phase generator's CS-low detector. The gate driver is a schematic leaf, and listed as one it would leave the row met on the schematic only, so tests/test_bench_copies.py holds the copy equal to xschem/porcim_gdrv.sch instead. SH comes from the phase generator's NOR stage, and CL carries the comparator's input transistor (w 16 um, l 0.3 um) with its drain held low. One warm-up cycle is followed by counts 0 to 16 in cycles of 18 ns, and CL is sampled 0.25 ns before SH starts to fall.
+The carray testbench (benches/carray.sp, scripts/carray.py) drives the array alone as in the column. Each D is pulled to vref_i or ground by a copy of the row driver's AL stage and the bitcell's read port (M7 with its gate at VDD, M8 off). vref_i comes from 0.5 V through 1 kOhm and is loaded by the threshold string's 64 units (10.3 kOhm), which tests/test_bench_copies.py holds to the DAC's unit. CS comes from the gate driver's own netlist (build/porcim_gdrv.spice, included by the testbench), driven by CSF through rppd and loaded by the gates of the phase generator's CS-low detector. The gate driver is included rather than listed as a cell, because a listed schematic leaf would leave the row met on the schematic only. SH comes from the phase generator's NOR stage, and CL carries the comparator's input transistor (w 16 um, l 0.3 um) with its drain held low. One warm-up cycle is followed by counts 0 to 16 in cycles of 18 ns, and CL is sampled 0.25 ns before SH starts to fall.
 
 Levels of the array alone (extracted, `signoff run signoff/carray.toml`, run carray2):
 
