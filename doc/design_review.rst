@@ -306,6 +306,6 @@ was drawn. A finding whose test is not built yet names the pending row that hold
        in place of 145). A 0.2 ns step cap, KLU and looser absolute tolerances were measured on
        one levels run and not taken. Taking the DAC's decoders out of the transistor netlist
        cut a levels run by 9 %; moving them into the sequencer is the planned fix. C5 came to
-       285 core-minutes, with the mid-scale comparator search, the new cycle cases and the
-       leaves configuration added.
+       285 core-minutes and C6, the same benches, to 258, with the mid-scale comparator search,
+       the new cycle cases and the leaves configuration added.
      - Pending (ci-time); the bench-cost table of the README.
