@@ -4,13 +4,15 @@ porcim is a 16-row charge-domain compute-in-memory column for a binary-weight in
 accelerator, in IHP SG13G2 with sg13_lv devices, for a supply of 1.08 to 1.32 V and 0 to 85 C.
 Each row holds an 8T bitcell whose read port ANDs the stored weight with the row's activation.
 A compute switch charges the row's cap_cmim unit capacitor to ground or to the 0.5 V reference,
-and opens under a controlled gate ramp, so that most of its channel charge returns to the driven
-node (Sheu and Hu, "Switch-Induced Error Voltage on a Switched Capacitor", Section II). Share
-switches then merge the sixteen units onto the column line, and a comparator with a PMOS-input
-integrating first stage and a StrongARM-type latch judges the line against a tap of a 6-bit rppd
-resistor string fed from the same reference. The main figure is a 17-level transfer, 0 to 16
-active products. The specification names a PMOS-input StrongARM. Its first stage was replaced
-because no StrongARM sizing held the offset at the bottom of the range (design review F4).
+and opens under a controlled gate ramp (Sheu and Hu, "Switch-Induced Error Voltage on a Switched
+Capacitor", Section II). At ss the ramp returns little of the reference unit's channel charge,
+and the pedestal row is met because the steps of the units at vref_i and at ground largely cancel
+(pending, ramp-tracking). Share switches then merge the sixteen units onto the column line, and
+a comparator with a PMOS-input integrating first stage and a StrongARM-type latch judges the
+line against a tap of a 6-bit rppd resistor string fed from the same reference. The main figure
+is a 17-level transfer, 0 to 16 active products. The specification names a PMOS-input
+StrongARM. Its first stage was replaced because no StrongARM sizing held the offset at the bottom
+of the range (design review F4).
 
 ```
 VREF --(1 kOhm, bench)--+-- vref_i -----------------------------+
@@ -37,9 +39,9 @@ extracted array, not on an extracted column. Each further leaf is judged alone i
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
-| levels | at most 0.25 LSB | 0.013 LSB (tt 0.013) | fs | schematic leaves, extracted array | met |
+| levels | at most 0.25 LSB | 0.013 LSB (tt 0.013), threshold at code 32 | fs | schematic leaves, extracted array | met |
 | carray_levels | at most 0.25 LSB | 0.034 LSB | tt | extracted array alone | met |
-| levels_mismatch | at most 0.5 LSB | 0.015 LSB, worst of 60 | ss, 0 C, sample 19 | schematic leaves, extracted array | met |
+| levels_mismatch | at most 0.5 LSB | 0.015 LSB, worst of 60, threshold at code 32 | ss, 0 C, sample 19 | schematic leaves, extracted array | met |
 | levels_mismatch_stretch | at most 0.35 LSB | 0.015 LSB, as above | ss, 0 C | schematic leaves, extracted array | met (stretch) |
 | levels_monotonic | 1 | 1 in all 60 samples | ss, 0 and 85 C | schematic leaves, extracted array | met |
 | dac_monotonic | 1 | 1 in all 60 samples | ss, 0 and 85 C | schematic | met |
@@ -62,7 +64,7 @@ extracted array, not on an extracted column. Each further leaf is judged alone i
 | comparator_offset_mid (project) | at most 3 mV sigma | 1.71 mV | ss, 85 C | schematic leaves, extracted array | met |
 | range_margin (project) | at least 2 codes | 3.24 codes | ss | schematic leaves, extracted array | met |
 | range_margin_mismatch (project) | at least 2 codes | 3.15 codes, worst of 60 | ss, 0 C, sample 10 | schematic leaves, extracted array | met |
-| levels_history (project) | at most 0.25 LSB | 0.022 LSB | ff | schematic leaves, extracted array | met |
+| levels_history (project) | at most 0.25 LSB | 0.022 LSB, threshold at code 32 | ff | schematic leaves, extracted array | met |
 | write_skew (project) | 1 | 1 | ff | schematic leaves, extracted array | met |
 | leaves_dac_monotonic | 1 | 1 at every corner | every corner | schematic DAC alone | pending, not drawn |
 | leaves_comparator_offset | reported | -1.67 to -2.03 mV | every corner | schematic comparator alone | reported, not drawn |

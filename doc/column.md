@@ -38,6 +38,10 @@ and a small bow. It also keeps the first level well above tap 0.
 | level 16 | 404.9 mV |
 | largest distance from the fit | 0.010 LSB |
 
+The line level moves with the threshold code in use, so these figures hold at code 32, where the
+levels bench holds the threshold in every cycle. Levels judged at the codes that decide them were
+not measured.
+
 ## Energy
 
 The energy bench (benches/energy.sp) integrates the supply and the reference source over seventeen

@@ -2,7 +2,7 @@
 
 ## Design
 
-The gate driver sets the rate at which CS falls, so that most of the compute switches' channel charge returns to the driven node D before each switch opens. The remaining step on T then depends little on whether the unit holds vref_i or ground.
+The gate driver sets the rate at which CS falls as the compute switches open. At ss the ramp returns little of the reference unit's channel charge, and the pedestal row is met because the steps of the units at vref_i and at ground largely cancel (pending, ramp-tracking).
 
 When CSF rises, a mirrored current discharges CS at a controlled rate. The current is set by an rppd resistor from VDD into a diode-connected NMOS. The resistor only conducts while CS is high (MBE), and MDS opens at the CSF rise, so the mirror gate is sampled on its own gate capacitance and the bias draws no current during the share. A replica of the ramp (a 1/20 mirror into a small cap_cmim) times the hold: when it has run down, a NOR of the replica and the inverted CSF turns on MH, which holds CS firmly low for the share. When CSF falls, the hold is released at once and a wide PMOS pulls CS to VDD.
 
