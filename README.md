@@ -72,8 +72,8 @@ extracted array, not on an extracted column. Each further leaf is judged alone i
 
 Every figure comes from C5, the CI run of commit 3376b8c (`.ci/run` on a clean clone with an
 empty HOME, 8 cores, 2026-12-26), which ended SIGNOFF PASS on porcim and carray and SIGNOFF OPEN
-on leaves, whose only open items are its undrawn leaves. C6, the CI run of commit e3c2bb9, gave
-the same figures to the last digit. The energy counts the charge that the
+on leaves, whose only open items are its undrawn leaves. C6 and C7, the CI runs of commits e3c2bb9
+and 7a98a0b, gave the same figures to the last digit. The energy counts the charge that the
 40 inputs and CLK draw through the kit's inverters, and is 2.094 pJ at full activity (a write
 that flips a cell, a code step between 0 and 63, all sixteen activations toggling). The cycle is
 timed at 0 and 85 C at each corner, with DOUT driving the sequencer's 58.5 fF of cell inputs and
@@ -128,39 +128,40 @@ where they are missing. The PDK is found under
 
 ## Bench cost
 
-Core-minutes of each bench in C6, the CI run of commit e3c2bb9 (`.ci/run` on a clean clone with
-an empty HOME, 8 cores, SIGNOFF PASS on porcim and carray, SIGNOFF OPEN on leaves, every figure
-equal to C5's), summed from the time spans of its run folders' files, faults included.
+Core-minutes of each bench in C7, the CI run of commit 7a98a0b (`.ci/run` on a clean clone with
+an empty HOME, 8 cores, SIGNOFF PASS on porcim and carray, SIGNOFF OPEN on leaves with only its
+undrawn leaves open), summed from the time spans of its run folders' files, faults included.
 
 | bench | runs | core-minutes | a run |
 |---|---|---|---|
-| levels | 65 | 100.1 | 1.54 |
-| function | 5 | 44.4 | 8.87 |
-| comparator | 60 | 36.6 | 0.61 |
-| cycle | 10 | 22.8 | 2.28 |
-| dac | 60 | 14.3 | 0.24 |
-| model | 5 | 8.4 | 1.68 |
-| fault rowdrv_pass_length (model row) | 5 | 7.7 | 1.55 |
-| history | 1 | 5.9 | 5.9 |
-| leaves: comparator, dac, hnm | 15 | 4.3 | 0.29 |
-| energy | 1 | 3.9 | 3.9 |
-| seqflow | 1 | 3.6 | 3.6 |
-| fault gdrv_mirror_length (pedestal row) | 5 | 1.9 | 0.38 |
-| pedestal | 5 | 1.5 | 0.30 |
-| hnm | 150 | 1.0 | 0.01 |
-| carray | 5 | 0.7 | 0.14 |
-| write_skew | 1 | 0.6 | 0.56 |
+| levels | 65 | 125.8 | 1.93 |
+| function | 5 | 50.8 | 10.16 |
+| comparator | 60 | 41.4 | 0.69 |
+| cycle | 10 | 29.7 | 2.97 |
+| dac | 60 | 14.6 | 0.24 |
+| model | 5 | 9.5 | 1.91 |
+| fault rowdrv_pass_length (model row) | 5 | 9.3 | 1.85 |
+| leaves: comparator, dac, hnm | 15 | 7.4 | 0.49 |
+| history | 1 | 6.4 | 6.40 |
+| energy | 1 | 4.4 | 4.39 |
+| seqflow | 1 | 4.0 | 4.02 |
+| fault gdrv_mirror_length (pedestal row) | 5 | 2.0 | 0.40 |
+| pedestal | 5 | 1.9 | 0.39 |
+| carray | 5 | 1.4 | 0.27 |
+| hnm | 150 | 1.2 | 0.01 |
+| write_skew | 1 | 0.6 | 0.63 |
 | seqbench, seqreset, fault seq_last_bit | 3 | 0.0 | 0.01 |
 
-The whole run came to 258 core-minutes and 38 minutes of wall time on 8 cores (C5, the same
-benches, took 285 and 42). That is more than the 240 core-minutes that a 2-core machine has in
-CI's 120 minutes, and far above the 170 that leave room for the other leaves' extraction, so it
-stands in the pending list (ci-time). Against C4 (223 core-minutes) the comparator bench gained
-its mid-scale search (29 cycles in place of 19), the cycle bench its count 8 cases and probe (22
-cycles in place of 14), the levels bench its mixed weights (2 % more iterations), and the leaves
-configuration came in. The function bench writes its pattern in two cycles and stops at its
-report, 126 cycles in place of 145. The time of a run varies by about a tenth between CI runs on
-this machine (C5 against C6).
+The whole run came to 310 core-minutes and 47 minutes of wall time on 8 cores. C7 changed
+documents alone, so its decks are those of C6 (commit e3c2bb9), which took 258 core-minutes and
+38 minutes. The time of a run therefore varies by a fifth between CI runs on this machine. Either
+figure is more than the 240
+core-minutes that a 2-core machine has in CI's 120 minutes, and far above the 170 that leave room
+for the other leaves' extraction, so it stands in the pending list (ci-time). Against C4 (223
+core-minutes) the comparator bench gained its mid-scale search (29 cycles in place of 19), the
+cycle bench its count 8 cases and probe (22 cycles in place of 14), the levels bench its mixed
+weights (2 % more iterations), and the leaves configuration came in. The function bench writes
+its pattern in two cycles and stops at its report, 126 cycles in place of 145.
 
 Three ways to cut the cost per run were measured on one levels run and not taken (run folders
 e1, ffa to ffe, nodec): a 0.2 ns step cap cut the Newton iterations by 10 % at ff, with the
